@@ -1,0 +1,55 @@
+# lissomdrive: the driver cells
+
+The driver of one channel, as architecture section 1 draws it: ld_driver = ld_ls5 +
+ld_rc_shifter + ld_hv_inverter. Sizes are in design/sizes.tcl (names below are its
+variables); the sizing is in docs/driver.md. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
+__pfet_g5v0d10v5 (thick oxide); the 1.8 V input inverter is thick oxide too, so that each
+cell is one HV region and no thin gate sees 5 V.
+
+## Cells, ports (in this order) and devices
+
+### ld_hv_inverter: PG NG OUT VHV VSS
+| inst | device | D | G | S | B | size |
+|---|---|---|---|---|---|---|
+| xmp | pfet_g5v0d10v5 | OUT | PG | VHV | VHV | mp_w, mp_l, mp_m |
+| xmn | nfet_g5v0d10v5 | OUT | NG | VSS | VSS | mn_w, mn_l, mn_m |
+
+### ld_rc_shifter: CLK5 PG VHV VSS
+| inst | device | terminals | size |
+|---|---|---|---|
+| xc1 | cap_mim_m3_1 | c0 (top, capm/met4) = PG, c1 (bottom, met3) = CLK5 | c1_w x c1_l |
+| xr1_1 .. xr1_<r1_n> | res_xhigh_po_0p35 | VHV - r1_1 - ... - PG in series; sub = VSS | r1_l each |
+
+### ld_ls5: IN OUT VDD V5 VSS
+| inst | device | D | G | S | B | size |
+|---|---|---|---|---|---|---|
+| xmpi | pfet | inb | IN | VDD | VDD | mpi_* |
+| xmni | nfet | inb | IN | VSS | VSS | mni_* |
+| xmn1 | nfet | x1 | IN | VSS | VSS | mn1_* |
+| xmn2 | nfet | x2 | inb | VSS | VSS | mn2_* |
+| xmp1 | pfet | x1 | x2 | V5 | V5 | mp1_* |
+| xmp2 | pfet | x2 | x1 | V5 | V5 | mp2_* |
+| xmpa, xmna | inverter | a | x1 | V5 / VSS | | mpa_*, mna_* |
+| xmpb, xmnb | inverter | b | a | V5 / VSS | | mpb_*, mnb_* |
+| xmpc, xmnc | inverter | OUT | b | V5 / VSS | | mpc_*, mnc_* |
+
+OUT follows IN (IN high: x1 low, a high, b low, OUT high). Three n-wells: VDD (xmpi),
+V5 (the latch and buffer PMOS) and, in ld_hv_inverter, VHV.
+
+### ld_driver: CLK OUT VDD V5 VHV VSS
+| inst | cell | connections |
+|---|---|---|
+| xls | ld_ls5 | IN=CLK OUT=clk5 VDD V5 VSS |
+| xrc | ld_rc_shifter | CLK5=clk5 PG=pg VHV VSS |
+| xinv | ld_hv_inverter | PG=pg NG=clk5 OUT VHV VSS |
+
+Nets clk5 and pg are labelled on metal in ld_driver, so benches probe and preset
+v(xdut.clk5) and v(xdut.pg) after extraction. CLK high parks the driver: clk5 high, NMOS on,
+OUT low, pg at VHV, PMOS off.
+
+## Layout rules of the project
+- One VSS, which taps the substrate in every cell (p+ guard rings on VSS); each n-well is
+  tied to its own rail (VDD, V5 or VHV) by an n+ guard ring.
+- Every port is labelled on metal in its own cell; in ld_driver, clk5 and pg as well.
+- Cells are drawn by layout/<cell>.tcl in Magic from design/sizes.tcl with the kit's device
+  generators; the build writes build/<cell>.mag and build/<cell>.gds.
