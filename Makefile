@@ -2,13 +2,14 @@
 #   make run    netlists and layouts from source, then `signoff run signoff/channel.toml`
 #   make test   everything CI checks
 SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := ld_hv_inverter ld_rc_shifter ld_ls5 ld_driver
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/%.gds)
 
-.PHONY: all netlists layout run test unit clean
+.PHONY: all netlists layout run test unit clean sizing-data
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -31,9 +32,18 @@ run: all
 unit:
 	bash tests/run.sh
 
-# CI: unit tests, the build, the whole sign-off; FAIL or ERROR fails, the open list is printed
+# CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), then
+# the open list
 test: unit all
-	bash scripts/signoff_gate.sh signoff/channel.toml
+	signoff run signoff/channel.toml
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+# ngspice device figures behind the hand sizing (docs/driver.md), tt at 27 degC
+sizing-data:
+	@mkdir -p build/sizing
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/sizing/models.sp
+	cp benches/sizing/device_data.sp build/sizing/
+	cd build/sizing && ngspice -b device_data.sp 2>&1 | grep -E '^[a-z0-9_]+ = '
 
 clean:
 	rm -rf build

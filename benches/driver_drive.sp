@@ -1,0 +1,131 @@
+driver_drive: ld_driver settled at {fus}, one 1.8 V clock, OUT into 1 pF
+* Settled state by shooting on pg (architecture section 4, with the fix of issue 4 case 1):
+* the preset of pg is moved until pg is equal one cycle apart, with no reference to VHV,
+* so a bias fault on pg shows in the figures instead of being hidden by the preset.
+* Round k presets pg = p at t = 0 (clock high), samples q1 = pg(T) and q2 = pg(2T), and
+* stops when |q2 - q1| < 5 mV; else the next preset extrapolates the geometric settling
+* (ratio r = (q2 - q1) / (q1 - p)): p' = q2 + (q2 - q1) r / (1 - r). At most 4 rounds; the
+* figures come from cycles 2 to 5 of the converged round. No convergence: no figure, and
+* the run is void. Crossing measures that never cross print a finite failing value (DR-2).
+.param tclk = 100p
+* first guess with the clock high: VHV + k V5 / 2, k = 0.85 (docs/driver.md)
+.param pgic = {vhv + 0.85*v5/2}
+Vdd vdd 0 {vdd}
+V5 v5 0 {v5}
+Vhv vhv 0 {vhv}
+Vss vss 0 0
+* the clock starts high (parked) and falls at T/4: cycle n spans n T .. (n+1) T
+Vclk clk 0 pulse({vdd} 0 {0.25/fus} {tclk} {tclk} {0.5/fus-tclk} {1/fus})
+xdut clk out vdd v5 vhv vss ld_driver
+Cload out 0 1p
+* the period (ns) and the first guess, carried into .control as node voltages
+Vper nper 0 {1e9/fus}
+Vguess nguess 0 {pgic}
+.ic v(xdut.pg)={pgic}
+.control
+set noaskquit
+op
+let x = v(nper)*1e-9
+set per = "$&x"
+let x = v(nguess)
+set pnext = "$&x"
+let x = v(vhv)
+set vhvv = "$&x"
+let x = 6*$per
+set tstop = "$&x"
+let x = $per/4000
+set tstep = "$&x"
+set conv = 0
+set k = 0
+repeat 4
+  alterparam pgic = $pnext
+  reset
+  tran $tstep $tstop 0 $tstep
+  let t1 = $per
+  let t2 = 2*$per
+  meas tran q1 find v(xdut.pg) at=$&t1
+  meas tran q2 find v(xdut.pg) at=$&t2
+  let e2 = q2 - q1
+  let x = abs(e2)*1000
+  echo "shooting: round $k preset $pnext V, pg drift over one cycle $&x mV"
+  if abs(e2) < 5m
+    set conv = 1
+    break
+  end
+  let e1 = q1 - $pnext
+  let r = 0.9
+  if abs(e1) > 1u
+    let r = e2/e1
+  end
+  if r > 0.98
+    let r = 0.98
+  end
+  if r < 0
+    let r = 0
+  end
+  let x = q2 + e2*r/(1 - r)
+  set pnext = "$&x"
+  let x = $k + 1
+  set k = "$&x"
+end
+if $conv = 0
+  echo "shooting did not converge in 4 rounds: no figure (run void)"
+  quit 1
+end
+* figures over cycles 2 to 5
+let per = $per
+let vhvv = $vhvv
+let ta = 2*per
+let tb = 6*per
+let lo = 0.1*vhvv
+let hi = 0.9*vhvv
+let mid = 0.5*vhvv
+meas tran omax max v(out) from=$&ta to=$&tb
+meas tran omin min v(out) from=$&ta to=$&tb
+let swing_vpp = omax - omin
+* rise after the clock falls (n T + T/4), fall after it rises (n T + 3T/4); a crossing that
+* never happens keeps the half period, a finite failing value
+let half = per/2
+let rise_s = 0
+let fall_s = 0
+let n = 2
+while n < 6
+  let tr = half
+  let tf = half
+  let td1 = n*per
+  let td2 = n*per + half
+  meas tran tr trig v(out) val=$&lo td=$&td1 rise=1 targ v(out) val=$&hi td=$&td1 rise=1
+  meas tran tf trig v(out) val=$&hi td=$&td2 fall=1 targ v(out) val=$&lo td=$&td2 fall=1
+  if tr > rise_s
+    let rise_s = tr
+  end
+  if tf > fall_s
+    let fall_s = tf
+  end
+  let n = n + 1
+end
+let rise_ns = rise_s*1e9
+let fall_ns = fall_s*1e9
+* duty: time above VHV/2 over the 4 cycles, as an integral (never fails)
+let above = v(out) gt mid
+meas tran thigh integ above from=$&ta to=$&tb
+let duty_pct = 100*thigh/(tb - ta)
+meas tran ihv avg i(vhv) from=$&ta to=$&tb
+let ihv_avg_ua = -1e6*ihv
+let vgd = v(xdut.pg) - v(out)
+let vgsp = v(xdut.pg) - v(vhv)
+let vc1 = abs(v(xdut.pg) - v(xdut.clk5))
+meas tran m_vgd max vgd from=$&ta to=$&tb
+meas tran m_vgsp max vgsp from=$&ta to=$&tb
+meas tran m_vc1 max vc1 from=$&ta to=$&tb
+meas tran m_pgmin min v(xdut.pg) from=$&ta to=$&tb
+meas tran m_pgmax max v(xdut.pg) from=$&ta to=$&tb
+let vgd_peak_v = m_vgd
+let vgs_pos_peak_v = m_vgsp
+let vc1_peak_v = m_vc1
+* the PMOS drive at the edge and pg's peak-to-peak swing, for the hand figures (k, V_sg,on)
+let vsg_on_peak_v = vhvv - m_pgmin
+let pg_pp_v = m_pgmax - m_pgmin
+print swing_vpp rise_ns fall_ns duty_pct ihv_avg_ua vgd_peak_v vgs_pos_peak_v vc1_peak_v vsg_on_peak_v pg_pp_v
+.endc
+.end

@@ -1,0 +1,71 @@
+driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in both orders
+* VHV ramps 0-10-0 V in 10 us each, with the clock parked high (architecture section 1).
+* V5 ramps in 10 us too: the plan set no V5 ramp, and a fast V5 step with VHV up lifts pg
+* by k V5 (issue 4 case 3), so the datasheet states 10 us for both rails.
+* Part A, V5 first: V5 up, VHV up, wait 5 tau_max, 8 clock cycles (the operating rule of
+* issue 4 case 2: start the clock no sooner than 5 tau after the last rail settles), park,
+* VHV down, V5 down. Part B, V5 last: VHV up, V5 up, wait, 8 cycles, park, V5 down, VHV down.
+* vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run.
+.param tclk = 100p
+.param tau_max = 0.4u
+.param tramp = 10u
+.param twait = {5*tau_max}
+.param per = {1/fus}
+* part A
+.param t_a1 = 1u
+.param t_a2 = {t_a1 + tramp}
+.param t_a3 = {t_a2 + tramp}
+.param t_ac = {t_a3 + twait}
+.param t_a4 = {t_ac + 8*per + twait}
+.param t_a5 = {t_a4 + tramp}
+.param t_a6 = {t_a5 + tramp}
+* part B
+.param t_b1 = {t_a6 + twait}
+.param t_b2 = {t_b1 + tramp}
+.param t_b3 = {t_b2 + tramp}
+.param t_bc = {t_b3 + twait}
+.param t_b4 = {t_bc + 8*per + twait}
+.param t_b5 = {t_b4 + tramp}
+.param t_b6 = {t_b5 + tramp}
+.param tend = {t_b6 + twait}
+Vdd vdd 0 {vdd}
+V5 v5 0 pwl(0 0 {t_a1} 0 {t_a2} {v5} {t_a5} {v5} {t_a6} 0 {t_b2} 0 {t_b3} {v5} {t_b4} {v5} {t_b5} 0)
+Vhv vhv 0 pwl(0 0 {t_a2} 0 {t_a3} {vhv} {t_a4} {vhv} {t_a5} 0 {t_b1} 0 {t_b2} {vhv} {t_b5} {vhv} {t_b6} 0)
+Vss vss 0 0
+* two 8-cycle bursts, each starting 5 tau_max after the last rail settled
+Vpa pa 0 pulse({vdd} 0 {t_ac} {tclk} {tclk} {per/2-tclk} {per})
+Vpb pb 0 pulse({vdd} 0 {t_bc} {tclk} {tclk} {per/2-tclk} {per})
+Vg g 0 pwl(0 0 {t_ac-per/4} 0 {t_ac-per/4+1n} 1 {t_ac+8*per-per/4} 1 {t_ac+8*per-per/4+1n} 0
++ {t_bc-per/4} 0 {t_bc-per/4+1n} 2 {t_bc+8*per-per/4} 2 {t_bc+8*per-per/4+1n} 0)
+Bclk clk 0 V = v(g) > 1.5 ? v(pb) : (v(g) > 0.5 ? v(pa) : {vdd})
+xdut clk out vdd v5 vhv vss ld_driver
+Cload out 0 1p
+Vend nend 0 {tend*1e9}
+.control
+set noaskquit
+op
+let x = v(nend)*1e-9
+set tstop = "$&x"
+tran 1n $tstop 0 2n
+let vgsp = abs(v(xdut.pg) - v(vhv))
+let vgsn = abs(v(xdut.clk5) - v(vss))
+meas tran m_vgsp max vgsp
+meas tran m_vgsn max vgsn
+let vgs_peak_v = m_vgsp
+if m_vgsn > m_vgsp
+  let vgs_peak_v = m_vgsn
+end
+let vgd = v(xdut.pg) - v(out)
+let vgspos = v(xdut.pg) - v(vhv)
+let vc1 = abs(v(xdut.pg) - v(xdut.clk5))
+meas tran m_vgd max vgd
+meas tran m_vgspos max vgspos
+meas tran m_vc1 max vc1
+let vgd_peak_v = m_vgd
+let vgs_pos_peak_v = m_vgspos
+let vc1_peak_v = m_vc1
+let vgs_pmos_peak_v = m_vgsp
+let vgs_nmos_peak_v = m_vgsn
+print vgs_peak_v vgs_pmos_peak_v vgs_nmos_peak_v vgd_peak_v vgs_pos_peak_v vc1_peak_v
+.endc
+.end
