@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Tests of the benches' own measures: each tests/cases/*.sp (but fake_driver.sp) names a
+# bench and the figures it must print, or 'fail'; the bench deck runs in ngspice on that
+# case's ideal stand-in (fake_driver.sp) in its own folder under build/tests/.
+# A case listed in tests/misses.md is a known miss: it is run and reported, and does not fail.
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=$root/build/tests
+rm -rf "$out"; mkdir -p "$out"
+pass=0; fail=0; missed=0
+for c in "$root"/tests/cases/*.sp; do
+    name=$(basename "$c" .sp)
+    [ "$name" = fake_driver ] && continue
+    bench=$(sed -n 's/^\* bench: *//p' "$c")
+    deck=$root/benches/$bench.sp
+    d=$out/$name; mkdir -p "$d"
+    ok=1; why=""
+    if [ -z "$bench" ] || [ ! -f "$deck" ]; then
+        ok=0; why="no bench '$bench'"
+    else
+        # title line, the corner's parameters, the case, then the rest of the bench
+        { head -n 1 "$deck"
+          echo ".param vdd=1.8 v5=5 vhv=10 fus=12e6"
+          echo ".include $c"
+          tail -n +2 "$deck"; } > "$d/deck.sp"
+        (cd "$d" && ngspice -b deck.sp > run.out 2>&1); rc=$?
+        while read -r exp; do
+            set -- $exp
+            if [ "$1" = fail ]; then
+                [ $rc -ne 0 ] || { ok=0; why="$why; ran clean, expected a failure"; }
+                continue
+            fi
+            [ $rc -eq 0 ] || { ok=0; why="$why; ngspice exit $rc"; continue; }
+            got=$(awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$d/run.out")
+            if [ -z "$got" ]; then ok=0; why="$why; no $1"; continue; fi
+            awk -v g="$got" -v e="$2" -v t="$3" 'BEGIN { d = g - e; if (d < 0) d = -d; exit !(d <= t) }' \
+                || { ok=0; why="$why; $1 = $got, expected $2 +- $3"; }
+        done < <(sed -n 's/^\* expect: *//p' "$c")
+        grep -q '^\* expect:' "$c" || { ok=0; why="no expectation"; }
+    fi
+    if [ $ok = 1 ]; then
+        pass=$((pass + 1)); echo "pass $name"
+    elif grep -q "^| *$name *|" "$root/tests/misses.md" 2>/dev/null; then
+        missed=$((missed + 1)); echo "miss $name (listed in tests/misses.md):${why#;}"
+    else
+        fail=$((fail + 1)); echo "FAIL $name:${why#;}"
+    fi
+done
+echo "known misses: $missed"
+echo "$pass passed, $fail failed"
+[ $fail -eq 0 ] && [ $pass -gt 0 ]
