@@ -9,7 +9,7 @@ CELLS := ld_hv_inverter ld_rc_shifter ld_ls5 ld_driver
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/%.gds)
 
-.PHONY: all netlists layout run test unit clean sizing-data
+.PHONY: all netlists layout run test unit clean sizing-data check-shooting
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -34,9 +34,16 @@ unit:
 
 # CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), then
 # the open list
-test: unit all
+test: unit all check-shooting
 	signoff run signoff/channel.toml
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+# driver_drive's shooting against a plain 40-cycle transient, extracted ld_driver, tt 27 degC
+check-shooting: all
+	@mkdir -p build/check
+	signoff sim signoff/channel.toml driver_drive --corner tt --at temp=27 --at fus=12e6 --out build/check/drive | tee build/check/drive.out
+	signoff sim signoff/channel.toml driver_plain --corner tt --at temp=27 --at fus=12e6 --out build/check/plain | tee build/check/plain.out
+	bash scripts/compare_shooting.sh build/check/drive.out build/check/plain.out
 
 # ngspice device figures behind the hand sizing (docs/driver.md), tt at 27 degC
 sizing-data:

@@ -46,6 +46,17 @@ for c in "$root"/tests/cases/*.sp; do
         fail=$((fail + 1)); echo "FAIL $name:${why#;}"
     fi
 done
+# scripts/compare_shooting.sh on written outputs (tests/cases/shooting/cases.txt)
+sdir=$root/tests/cases/shooting
+while read -r a b want what; do
+    case "$a" in ''|'#'*) continue ;; esac
+    bash "$root/scripts/compare_shooting.sh" "$sdir/$a" "$sdir/$b" > "$out/shooting_$a.$b.out" 2>&1; rc=$?
+    if [ "$rc" = "$want" ]; then
+        pass=$((pass + 1)); echo "pass compare_shooting $a $b ($what)"
+    else
+        fail=$((fail + 1)); echo "FAIL compare_shooting $a $b ($what): exit $rc, wanted $want"
+    fi
+done < "$sdir/cases.txt"
 echo "known misses: $missed"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ] && [ $pass -gt 0 ]
