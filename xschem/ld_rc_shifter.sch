@@ -13,9 +13,9 @@ N 400 -220 400 -180 {lab=CLK5}
 N 340 -180 400 -180 {lab=CLK5}
 N 600 -320 600 -340 {lab=PG}
 N 600 -320 680 -320 {lab=PG}
-N 600 -400 600 -420 {lab=n3}
-N 600 -480 600 -500 {lab=n2}
-N 600 -560 600 -580 {lab=n1}
+N 600 -400 600 -420 {lab=net1}
+N 600 -480 600 -500 {lab=net2}
+N 600 -560 600 -580 {lab=net3}
 N 600 -640 600 -660 {lab=VHV}
 N 580 -370 560 -370 {lab=VSS}
 N 580 -450 560 -450 {lab=VSS}
