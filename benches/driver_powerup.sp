@@ -1,13 +1,13 @@
 driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in both orders
 * VHV ramps 0-10-0 V in 10 us each, with the clock parked high (architecture section 1).
 * V5 ramps in 10 us too: the plan set no V5 ramp, and a fast V5 step with VHV up lifts pg
-* by k V5 (issue 4 case 3), so the datasheet states 10 us for both rails.
+* by k V5 (issue 4 case 3), so the operating rules (docs/driver.md) state 10 us for both.
 * Part A, V5 first: V5 up, VHV up, wait 5 tau_max, 8 clock cycles (the operating rule of
 * issue 4 case 2: start the clock no sooner than 5 tau after the last rail settles), park,
 * VHV down, V5 down. Part B, V5 last: VHV up, V5 up, wait, 8 cycles, park, V5 down, VHV down.
 * vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run.
 .param tclk = 100p
-.param tau_max = 0.4u
+.param tau_max = 0.45u
 .param tramp = 10u
 .param twait = {5*tau_max}
 .param per = {1/fus}
