@@ -41,7 +41,7 @@ Held for the plan. driver_burst and driver_powerup now print vgd_peak_v, vgs_pos
 and vc1_peak_v as well, and docs/driver.md takes the worst over all three benches. The V5
 ramp is now stated (10 us, as VHV's) and used in driver_powerup. Run, driver_powerup with
 V5 stepped up in 100 ns in the V5-last order, tt, 27 degC: PMOS gate to drain 12.98 V and
-positive Vgs 2.98 V, against 11.97 V and 2.03 V with the 10 us ramp; C1 peaks at 9.49 V in
+positive Vgs 2.98 V, against 11.95 V and 2.02 V with the 10 us ramp; C1 peaks at 9.49 V in
 either case (C1 holds VHV while clk5 is low with V5 off), above the drive bench's 8.1 V.
 Setting these beside the kit's stated ranges stays open
 (lissomdrive:study:device_ranges); the datasheet is not built yet
