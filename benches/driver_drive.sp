@@ -123,9 +123,20 @@ meas tran m_pgmax max v(xdut.pg) from=$&ta to=$&tb
 let vgd_peak_v = m_vgd
 let vgs_pos_peak_v = m_vgsp
 let vc1_peak_v = m_vc1
-* the PMOS drive at the edge and pg's peak-to-peak swing, for the hand figures (k, V_sg,on)
+* for the hand figures (docs/driver.md): the coupling ratio k at the clock's fall in cycle 3,
+* pg's step over clk5's from 1 ns before to 5 ns after, once OUT has risen (Miller included);
+* the settled PMOS drive V_sg,on 5 ns after that fall; its peak; pg's peak-to-peak swing
+let te = 3*per + per/4
+let tk0 = te - 1n
+let tk1 = te + 5n
+meas tran m_pg0 find v(xdut.pg) at=$&tk0
+meas tran m_pg1 find v(xdut.pg) at=$&tk1
+meas tran m_c50 find v(xdut.clk5) at=$&tk0
+meas tran m_c51 find v(xdut.clk5) at=$&tk1
+let k_ratio = (m_pg0 - m_pg1)/(m_c50 - m_c51)
+let vsg_on_v = vhvv - m_pg1
 let vsg_on_peak_v = vhvv - m_pgmin
 let pg_pp_v = m_pgmax - m_pgmin
-print swing_vpp rise_ns fall_ns duty_pct ihv_avg_ua vgd_peak_v vgs_pos_peak_v vc1_peak_v vsg_on_peak_v pg_pp_v
+print swing_vpp rise_ns fall_ns duty_pct ihv_avg_ua vgd_peak_v vgs_pos_peak_v vc1_peak_v k_ratio vsg_on_v vsg_on_peak_v pg_pp_v
 .endc
 .end
