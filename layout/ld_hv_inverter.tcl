@@ -3,62 +3,12 @@
 # Ports on metal2 at the cell's edge: PG and NG at the top, OUT at the right, VHV and VSS at
 # the bottom. Every coordinate below comes from the generated devices' bounding boxes.
 
-# ---- helpers: um in, Magic internal units (5 nm) out ----
-proc ::ld::i {um} { return [expr {int(round($um * 200.0))}] }
-proc ::ld::um {i} { return [expr {$i / 200.0}] }
-proc ::ld::box_um {x0 y0 x1 y1} {
-    box values [::ld::i $x0] [::ld::i $y0] [::ld::i $x1] [::ld::i $y1]
-}
-proc ::ld::paint_um {layer x0 y0 x1 y1} { ::ld::box_um $x0 $y0 $x1 $y1; paint $layer }
-# The kit's via helper (via1, via2, via3) over a box; it paints the metals' enclosures too.
-proc ::ld::via_um {kind x0 y0 x1 y1} { ::ld::box_um $x0 $y0 $x1 $y1; sky130::${kind}_draw }
-# Bounding box (um) of one layer in the edit cell, {} if it has none.
-proc ::ld::layer_bbox {layer} {
-    select top cell
-    set all [box values]
-    select clear
-    box values {*}$all
-    select area $layer
-    set bb [select bbox]
-    select clear
-    if {$bb eq {} || [lindex $bb 0] >= [lindex $bb 2]} { return {} }
-    return [lmap v $bb {::ld::um $v}]
-}
-proc ::ld::shift {bb dx dy} {
-    lassign $bb x0 y0 x1 y1
-    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-# Draw a kit device with its generator in cell $name; returns its bboxes (um, own origin):
-# all, sd (source/drain contacts), pc (gate contacts), tap (guard-ring contacts).
-proc ::ld::gen {name dev params sdtype taptype} {
-    cellname create $name
-    load $name
-    sky130::${dev}_draw [dict merge [sky130::${dev}_defaults] $params]
-    select top cell
-    set all [lmap v [box values] {::ld::um $v}]
-    return [dict create all $all sd [::ld::layer_bbox $sdtype] \
-                pc [::ld::layer_bbox polycont] tap [::ld::layer_bbox $taptype]]
-}
-# Flatten generated cell $name into $top with its lower-left corner at (x, y) um;
-# returns its bboxes moved there.
-proc ::ld::place {top name geo x y} {
-    load $top
-    box values 0 0 0 0
-    set inst [getcell $name]
-    select cell $inst
-    set b [box values]
-    set dx [expr {[::ld::i $x] - [lindex $b 0]}]
-    set dy [expr {[::ld::i $y] - [lindex $b 1]}]
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    select cell $inst
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    flatten -doinplace $inst
-    select clear
-    cellname delete $name
-    set ox [expr {$x - [lindex [dict get $geo all] 0]}]
-    set oy [expr {$y - [lindex [dict get $geo all] 1]}]
-    dict for {k bb} $geo { dict set geo $k [::ld::shift $bb $ox $oy] }
-    return $geo
+# MOS geometry in the names this script uses: all, sd (source/drain contacts), pc (gate
+# contacts), tap (guard-ring contacts).
+proc ::ld::mos_gen {name dev params sdtype taptype} {
+    set g [::ld::gen $name $dev $params [list $sdtype polycont $taptype]]
+    return [dict create all [dict get $g all] sd [dict get $g $sdtype] \
+                pc [dict get $g polycont] tap [dict get $g $taptype]]
 }
 # Centres (um) of the nf+1 source/drain contact columns of a finger row (column 0 is a drain).
 proc ::ld::sd_columns {sd nf} {
@@ -68,13 +18,6 @@ proc ::ld::sd_columns {sd nf} {
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $c / 2.0 + $k * $pitch}] }
     return $cols
-}
-proc ::ld::port_um {name index layer class use x0 y0 x1 y1} {
-    ::ld::box_um $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-    port $name class $class
-    port $name use $use
 }
 
 # ---- wiring of one MOS row, shared by both devices ----
@@ -117,11 +60,11 @@ set wbar 0.40      ;# metal1 gate risers and ring straps
 set m2w 0.60       ;# metal2 feeds of PG and NG
 
 # PMOS: mp_m fingers of mp_w (one per schematic device), gate contacts on top only, n+ ring on VHV.
-set pg [::ld::gen ${top}_mp sky130_fd_pr__pfet_g5v0d10v5 \
+set pg [::ld::mos_gen ${top}_mp sky130_fd_pr__pfet_g5v0d10v5 \
     [list w $::ld::mp_w l $::ld::mp_l nf $::ld::mp_m m 1 topc 1 botc 0 viagb 100] \
     mvpdiffc mvnsubdiffcont]
 # NMOS: mn_m fingers of mn_w, gate contacts on top only, p+ ring on VSS.
-set ng [::ld::gen ${top}_mn sky130_fd_pr__nfet_g5v0d10v5 \
+set ng [::ld::mos_gen ${top}_mn sky130_fd_pr__nfet_g5v0d10v5 \
     [list w $::ld::mn_w l $::ld::mn_l nf $::ld::mn_m m 1 topc 1 botc 0 viagb 100] \
     mvndiffc mvpsubdiffcont]
 
