@@ -1,5 +1,5 @@
 * case burst_pmos_worst: PMOS |Vgs| 5.3 V (just past 5.25 V) while clk5 peaks at 5.0 V: the PMOS figure is the worst
 * bench: driver_burst
 * expect: vgs_peak_v 5.3 0.05
-.param f_rise=2.5n f_rise_slow=2.5n f_slow=-1 f_fall=1.875n f_shift=0 f_vo=10 f_ihv=123u f_k=0 f_c5=5 f_pgdip=5.3
+.param f_rise=2.5n f_rise_slow=2.5n f_slow=-1 f_fall=1.875n f_shift=0 f_vo=10 f_ihv=123u f_k=0 f_c5=5 f_pgoff=0 f_pgdip=5.3
 .include fake_driver.sp

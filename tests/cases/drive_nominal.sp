@@ -6,5 +6,5 @@
 * expect: duty_pct 49.625 0.05
 * expect: ihv_avg_ua 123 0.5
 * expect: k_ratio 0.84 0.01
-.param f_rise=2.5n f_rise_slow=2.5n f_slow=-1 f_fall=1.875n f_shift=0 f_vo=10 f_ihv=123u f_k=0.85 f_c5=5 f_pgdip=0
+.param f_rise=2.5n f_rise_slow=2.5n f_slow=-1 f_fall=1.875n f_shift=0 f_vo=10 f_ihv=123u f_k=0.85 f_c5=5 f_pgoff=0 f_pgdip=0
 .include fake_driver.sp
