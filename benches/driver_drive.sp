@@ -134,9 +134,30 @@ meas tran m_pg1 find v(xdut.pg) at=$&tk1
 meas tran m_c50 find v(xdut.clk5) at=$&tk0
 meas tran m_c51 find v(xdut.clk5) at=$&tk1
 let k_ratio = (m_pg0 - m_pg1)/(m_c50 - m_c51)
+* delays in cycle 3 for the duty budget (docs/driver.md): CLK at VDD / 2 to clk5 at V5 / 2
+* (ld_ls5) and to OUT at VHV / 2 (the whole driver); a crossing never made keeps T / 2
+let vddv = v(vdd)[0]
+let v5v = v(v5)[0]
+let c_mid = vddv/2
+let c5_mid = v5v/2
+let tc0 = 3*per
+let tc1 = 3*per + half
+let dfl = half
+let drl = half
+let dfo = half
+let dro = half
+meas tran dfl trig v(clk) val=$&c_mid td=$&tc0 fall=1 targ v(xdut.clk5) val=$&c5_mid td=$&tc0 fall=1
+meas tran drl trig v(clk) val=$&c_mid td=$&tc1 rise=1 targ v(xdut.clk5) val=$&c5_mid td=$&tc1 rise=1
+meas tran dro trig v(clk) val=$&c_mid td=$&tc0 fall=1 targ v(out) val=$&mid td=$&tc0 rise=1
+meas tran dfo trig v(clk) val=$&c_mid td=$&tc1 rise=1 targ v(out) val=$&mid td=$&tc1 fall=1
+let ls_fall_delay_ns = dfl*1e9
+let ls_rise_delay_ns = drl*1e9
+let out_rise_delay_ns = dro*1e9
+let out_fall_delay_ns = dfo*1e9
 let vsg_on_v = vhvv - m_pg1
 let vsg_on_peak_v = vhvv - m_pgmin
 let pg_pp_v = m_pgmax - m_pgmin
 print swing_vpp rise_ns fall_ns duty_pct ihv_avg_ua vgd_peak_v vgs_pos_peak_v vc1_peak_v k_ratio vsg_on_v vsg_on_peak_v pg_pp_v
+print ls_rise_delay_ns ls_fall_delay_ns out_rise_delay_ns out_fall_delay_ns
 .endc
 .end
