@@ -40,10 +40,10 @@ test: unit all check-shooting
 
 # driver_drive's shooting against a plain 40-cycle transient, extracted ld_driver, tt 27 degC
 check-shooting: all
-	@mkdir -p build/check
-	signoff sim signoff/channel.toml driver_drive --corner tt --at temp=27 --at fus=12e6 --out build/check/drive | tee build/check/drive.out
-	signoff sim signoff/channel.toml driver_plain --corner tt --at temp=27 --at fus=12e6 --out build/check/plain | tee build/check/plain.out
-	bash scripts/compare_shooting.sh build/check/drive.out build/check/plain.out
+	signoff sim signoff/channel.toml driver_drive --corner tt --at temp=27 --at fus=12e6 --out build/check/drive
+	signoff sim signoff/channel.toml driver_plain --corner tt --at temp=27 --at fus=12e6 --out build/check/plain
+	bash scripts/compare_shooting.sh build/check/drive/spec/driver_drive/*/run.log \
+	    build/check/plain/spec/driver_plain/*/run.log
 
 # ngspice device figures behind the hand sizing (docs/driver.md), tt at 27 degC
 sizing-data:
