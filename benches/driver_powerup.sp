@@ -5,7 +5,9 @@ driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in bo
 * Part A, V5 first: V5 up, VHV up, wait 5 tau_max, 8 clock cycles (the operating rule of
 * issue 4 case 2: start the clock no sooner than 5 tau after the last rail settles), park,
 * VHV down, V5 down. Part B, V5 last: VHV up, V5 up, wait, 8 cycles, park, V5 down, VHV down.
-* vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run.
+* vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run (the row's);
+* vgs_ramp_peak_v is the PMOS's outside the bursts, from the ramps alone, and vgs_vhv_up_v
+* the PMOS's over part A's VHV ramp up alone (docs/driver.md, power-up stress).
 .param tclk = 100p
 .param tau_max = 0.45u
 .param tramp = 10u
@@ -41,11 +43,31 @@ Bclk clk 0 V = v(g) > 1.5 ? v(pb) : (v(g) > 0.5 ? v(pa) : {vdd})
 xdut clk out vdd v5 vhv vss ld_driver
 Cload out 0 1p
 Vend nend 0 {tend*1e9}
+* the bursts' windows (ns), so that the ramps' own stress is printed apart
+Vwa nwa 0 {(t_ac - per/4)*1e9}
+Vwb nwb 0 {t_a4*1e9}
+Vwc nwc 0 {(t_bc - per/4)*1e9}
+Vwd nwd 0 {t_b4*1e9}
+* part A's VHV ramp up, with V5 on and the clock parked: the case of the hand equation
+Vwe nwe 0 {t_a2*1e9}
+Vwf nwf 0 {t_ac*1e9}
 .control
 set noaskquit
 op
 let x = v(nend)*1e-9
 set tstop = "$&x"
+let x = v(nwa)*1e-9
+set wa = "$&x"
+let x = v(nwb)*1e-9
+set wb = "$&x"
+let x = v(nwc)*1e-9
+set wc = "$&x"
+let x = v(nwd)*1e-9
+set wd = "$&x"
+let x = v(nwe)*1e-9
+set we = "$&x"
+let x = v(nwf)*1e-9
+set wf = "$&x"
 tran 1n $tstop 0 2n
 let vgsp = abs(v(xdut.pg) - v(vhv))
 let vgsn = abs(v(xdut.clk5) - v(vss))
@@ -66,6 +88,19 @@ let vgs_pos_peak_v = m_vgspos
 let vc1_peak_v = m_vc1
 let vgs_pmos_peak_v = m_vgsp
 let vgs_nmos_peak_v = m_vgsn
-print vgs_peak_v vgs_pmos_peak_v vgs_nmos_peak_v vgd_peak_v vgs_pos_peak_v vc1_peak_v
+* the PMOS |Vgs| from the ramps alone: the run outside each burst and its 5 tau_max of settling
+meas tran m_r1 max vgsp from=0 to=$wa
+meas tran m_r2 max vgsp from=$wb to=$wc
+meas tran m_r3 max vgsp from=$wd to=$tstop
+let vgs_ramp_peak_v = m_r1
+if m_r2 > vgs_ramp_peak_v
+  let vgs_ramp_peak_v = m_r2
+end
+if m_r3 > vgs_ramp_peak_v
+  let vgs_ramp_peak_v = m_r3
+end
+meas tran m_vhvup max vgsp from=$we to=$wf
+let vgs_vhv_up_v = m_vhvup
+print vgs_peak_v vgs_pmos_peak_v vgs_nmos_peak_v vgd_peak_v vgs_pos_peak_v vc1_peak_v vgs_ramp_peak_v vgs_vhv_up_v
 .endc
 .end
