@@ -5,6 +5,8 @@ the figure that the extracted bench gives beside each. Device figures come from
 `make sizing-data` (benches/sizing/device_data.sp: the kit's tt models at 27 degC);
 extracted figures come from the run named E below.
 
+- Run P: `signoff sim signoff/channel.toml driver_powerup --at fus=12e6` at commit 58c186e,
+  extracted, all 15 points; for the ramps' own stress, which run E's benches did not print.
 - Run E: `signoff run signoff/channel.toml` inside `.ci/run` on a clean clone of commit
   e08fae4 (verdict SIGNOFF OPEN; build/signoff/channel/report.json), extracted ld_driver,
   tt, 27 degC, 12 MHz; driver_drive for k, drive, rise, fall, duty, current and delays;
@@ -41,7 +43,7 @@ R1 four res_xhigh_po_0p35 of 28 um in series; ld_ls5 as in design/sizes.tcl.
 | 7 | settled PMOS drive | V_sg,on = k V5 / (1 + exp(-T / (2 tau))) | 2.11 V at the edge, 1.85 V at the half period's end | 2.06 V (vsg_on_v, 5 ns after the edge); 2.30 V peak before Miller | -2.7 % |
 | 8 | PMOS overshoot | V_gs,off = k V5 - V_sg,on; V_gd = VHV + V_gs,off | 1.85 V; 11.85 V | 2.16 V (vgs_pos_peak_v); 12.00 V (vgd_peak_v) | +17 %; +1.3 % |
 | 9 | first-cycle stress | V_sg,peak = k_edge V5 | 4.20 V | 4.03 V (driver_burst, vgs_pmos_peak_v) | -4.0 % |
-| 10 | power-up stress | V_sg = k VHV (tau / t_r)(1 - exp(-t_r / tau)), t_r = 10 us | 0.24 V | below the burst's: driver_powerup's PMOS peak 4.03 V comes from its clock burst | |
+| 10 | power-up stress | V_sg = k VHV (tau / t_r)(1 - exp(-t_r / tau)), t_r = 10 us | 0.24 V (0.34 V at tau_max) | 0.27 V (run P, vgs_vhv_up_v: VHV ramping up, V5 on, clock parked); 0.35 V at ff, -20 degC | +11 % |
 | 11 | NMOS stress | V_gs,peak = V5 + overshoot of clk5 | 5.0 V + overshoot | 5.06 V (driver_burst, vgs_nmos_peak_v) | |
 | 12 | rise | t_r = (C_load + C_db) 0.8 VHV / I_avg,p | 2.35 ns | 2.60 ns (rise_ns) | +11 % |
 | 13 | fall | t_f = (C_load + C_db) 0.8 VHV / I_avg,n | 1.28 ns | 1.51 ns (fall_ns) | +18 % |
@@ -53,6 +55,12 @@ Where hand and extracted differ:
 - Fall (+18 %) and rise (+11 %): the hand figure takes the full gate drive from the start
   of the edge; clk5's own edge and, for the rise, the Miller plateau on pg (row 7: the
   drive falls from 2.30 V to 2.06 V as OUT rises) slow the first part of each edge.
+- Power-up: over the whole of driver_powerup outside its bursts, the PMOS sees up to
+  0.52 V (tt, 27 degC; 0.64 V at fs, -20 degC, run P, vgs_ramp_peak_v), more than the
+  equation gives. Its peak falls while V5 is still ramping up with VHV at 0 V (2.9 us
+  into the run, V5 near 0.9 V), which by reasoning is clk5 stepping up as ld_ls5's buffer
+  starts to work; the equation covers the VHV ramp only. All nodes are then within 1 V of
+  ground.
 - Overshoot (+17 %), by reasoning, not simulated apart: the hand V_gs,off uses the
   Miller-included k for the rising edge too; when clk5 rises, OUT is still high for the
   first nanosecond, so pg's rising step sees the smaller C_g,edge and overshoots further.
@@ -64,7 +72,20 @@ Where hand and extracted differ:
   x1 through its weak latch PMOS (1.19 ns against 0.48 ns; at ss, 85 degC 1.66 ns against
   0.65 ns).
 
-## 3. Over the 15 points (run E)
+## 3. ld_ls5
+
+| quantity | choice | why |
+|---|---|---|
+| input inverter | PMOS 2 / 0.5, NMOS 1 / 0.5, on VDD | thick oxide, so one HV region holds the cell; makes inb for the second pull-down |
+| pull-downs xmn1, xmn2 | 4 / 0.5 um | their gate sees only VDD (1.62 V at ss): they must overpower the latch PMOS at V_gs = 1.62 V |
+| latch PMOS xmp1, xmp2 | 1 / 1 um | weak (long, narrow), so the pull-downs win; their slow pull-up of x1 sets ld_ls5's fall delay |
+| buffer | 1/0.5 and 0.5/0.5, 3/0.5 and 1.5/0.5, 2 x 4.5/0.5 and 4.5/0.5 (PMOS/NMOS) | a taper of 3 from x1 to clk5, which carries C1 in series with pg and the NMOS gate |
+
+Run E: ld_ls5's delays (CLK at VDD / 2 to clk5 at V5 / 2) 0.48 ns rising and 1.19 ns
+falling at tt, 27 degC; 0.65 ns and 1.66 ns at ss, 85 degC, the worst of the 15 points.
+The unequal delays are the larger part of the duty skew (section 2, row 14).
+
+## 4. Over the 15 points (run E)
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -91,7 +112,7 @@ benches and 15 points, run E):
 
 These are not yet set beside the kit's stated operating ranges (lissomdrive:study:device_ranges).
 
-## 4. Operating rules the driver's benches assume
+## 5. Operating rules the driver's benches assume
 
 1. VHV ramps 0-10 V and 10-0 V in 10 us or slower (driver_powerup).
 2. V5 ramps in 10 us or slower too (issue 4 case 3: a 100 ns V5 step with VHV up gives the
