@@ -40,4 +40,6 @@ hand-over views and the DLL are not built yet: signoff/pending lists each of the
 | benches/ | ngspice decks that signoff runs; benches/sizing/ for the hand sizing |
 | signoff/ | channel.toml, the locked limits, pending |
 | tests/ | tests of the benches' measures (cases/, run.sh, misses.md) |
-| docs/ | cells, driver sizing, runs, review table |
+| docs/ | cells.md (ports, devices, layout rules), driver.md (sizing, hand against extracted), runs.md (run times), review.md (the plan review's findings), dll.md (the DLL, not built) |
+| doc/ | design_review.rst: the cases of the second review of the plan |
+| scripts/ | netlisting (xschem), layout (Magic), the shooting comparison |

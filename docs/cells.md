@@ -47,6 +47,15 @@ Nets clk5 and pg are labelled on metal in ld_driver, so benches probe and preset
 v(xdut.clk5) and v(xdut.pg) after extraction. CLK high parks the driver: clk5 high, NMOS on,
 OUT low, pg at VHV, PMOS off.
 
+## Layouts (run E of docs/driver.md: drc, lvs, pex and lef pass for all four)
+
+| cell | size | floorplan |
+|---|---|---|
+| ld_hv_inverter | 12.02 x 15.62 um | PMOS fingers in an n+ ring on VHV, NMOS beside it in a p+ ring on VSS; PG and NG at the top, OUT at the right |
+| ld_rc_shifter | 33.82 x 20.0 um | C1 at the bottom left (met3 plate CLK5, met4 plate PG); R1's segments above it in a p+ ring on VSS |
+| ld_ls5 | 20.37 x 15.78 um | two n-wells (VDD, V5) over one p+ ring on VSS; the latch drawn as a mirror image |
+| ld_driver | 33.82 x 36.08 um | ld_rc_shifter at the bottom (mirrored, C1 on the right); ld_ls5 and ld_hv_inverter (turned upside down) above it; clk5 on a met3 column onto C1's plate and met4 to NG; pg a short met3 line |
+
 ## Layout rules of the project
 - One VSS, which taps the substrate in every cell (p+ guard rings on VSS); each n-well is
   tied to its own rail (VDD, V5 or VHV) by an n+ guard ring.
