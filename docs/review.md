@@ -15,7 +15,7 @@ cover it. The cases of the second review (issue 4) are in doc/design_review.rst.
 | DR-7 | A fast 10 V ramp breaks the PMOS gate | driver_powerup (VHV and V5 ramps of 10 us, both orders) and the row driver_stress_powerup at 15 points; the ramp is an operating rule in docs/driver.md. | covered for the driver; the datasheet is open (lissomdrive:views:datasheet) |
 | DR-8 | A stopped clock leaves the channel unparked | driver_burst stops the clock high for two tau_max and restarts it (row driver_stress). The asynchronous EN fall is in the logic, not built yet. | covered for the driver; open for EN (lissomdrive:cell:ld_logic) |
 | DR-9 | The worst corners were not in the table | Every driver row runs at the locked 5 corners x 3 temperatures after extraction. | covered |
-| DR-10 | Duty cycle had no budget | Row driver_duty at 15 points; the skew budget by hand in docs/driver.md (duty). The sizing tool's skew equation is not written. | covered by the row; open in the sizing tool (lissomdrive:size:*) |
+| DR-10 | Duty cycle had no budget | Row driver_duty at 15 points; the skew budget as a hand calculation in docs/driver.md (section 2, row 14). The sizing tool's skew equation is not written. | covered by the row; open in the sizing tool (lissomdrive:size:*) |
 | DR-11 | A channel issue cannot fit three hours | The work is split: this step lands the driver cells only. | covered |
 | DR-12 | The Verilog-A model would misbehave under OpenVAF | No model yet. | open (lissomdrive:views:verilog_a) |
 | DR-13 | The DLL's taps follow the reference duty | The DLL is not built; its description (docs/dll.md) adds a duty rule per tap (issue 4 case 4). | open (lissomdrive:dll:*) |
