@@ -8,7 +8,8 @@ driver_drive: ld_driver settled at {fus}, one 1.8 V clock, OUT into 1 pF
 * figures come from cycles 2 to 5 of the converged round. No convergence: no figure, and
 * the run is void. Crossing measures that never cross print a finite failing value (DR-2).
 .param tclk = 100p
-* first guess with the clock high: VHV + k V5 / 2, k = 0.85 (docs/driver.md)
+* first guess with the clock high: VHV + k V5 / 2 with a round k = 0.85 (docs/driver.md
+* gives 0.79); the shooting moves it
 .param pgic = {vhv + 0.85*v5/2}
 Vdd vdd 0 {vdd}
 V5 v5 0 {v5}
