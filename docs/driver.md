@@ -50,6 +50,7 @@ R1 four res_xhigh_po_0p35 of 28 um in series; ld_ls5 as in design/sizes.tcl.
 | 14 | duty | D = 50 % + (t_pHL - t_pLH) / T | 48.3 % | 48.70 % (duty_pct) | -0.4 points |
 | 15 | 10 V current | I_HV = f_US (C_load + C_db) VHV (+ crowbar) | 121.6 uA | 125.9 uA (ihv_avg_ua) | +3.5 % |
 | 16 | swing | VHV: both devices reach their rails | 10.0 V | 10.06 V (swing_vpp; OUT overshoots its rails) | +0.6 % |
+| 17 | C1 voltage | V_C1 = VHV - V_sg,on (1 - d): pg's highest point with clk5 low, at the end of the low half-period | 8.15 V | 8.18 V (vc1_peak_v, driver_drive) | +0.4 % |
 
 Where hand and extracted differ:
 - Fall (+18 %) and rise (+11 %): the hand figure takes the full gate drive from the start
