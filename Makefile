@@ -16,9 +16,11 @@ netlists: $(NETLISTS)
 layout: $(LAYOUTS)
 
 # xschem netlists each schematic as a subcircuit (scripts/netlist.sh)
-build/%.spice: xschem/%.sch scripts/netlist.sh $(wildcard xschem/*.sym)
+build/%.spice: xschem/%.sch scripts/netlist.sh docs/cells.md $(wildcard xschem/*.sym)
 	@mkdir -p build
 	bash scripts/netlist.sh $*
+# ld_driver's netlist carries its parts' subcircuits
+build/ld_driver.spice: xschem/ld_ls5.sch xschem/ld_rc_shifter.sch xschem/ld_hv_inverter.sch
 
 # Magic draws each cell from design/sizes.tcl (scripts/layout.sh); ld_driver reads its parts' .mag
 build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh

@@ -57,6 +57,21 @@ while read -r a b want what; do
         fail=$((fail + 1)); echo "FAIL compare_shooting $a $b ($what): exit $rc, wanted $want"
     fi
 done < "$sdir/cases.txt"
+# scripts/layout.sh on a copy: a clean build passes; with tests/cases/layout_stops.patch
+# applied, the same build over the clean one's files must fail
+lc=$out/layout_stops
+mkdir -p "$lc"
+cp -r "$root/layout" "$root/design" "$root/scripts" "$lc/"
+if (cd "$lc" && bash scripts/layout.sh ld_hv_inverter > run1.out 2>&1); then
+    if (cd "$lc" && patch -s -p1 < "$root/tests/cases/layout_stops.patch" \
+          && ! bash scripts/layout.sh ld_hv_inverter > run2.out 2>&1); then
+        pass=$((pass + 1)); echo "pass layout_stops (a layout script that stops fails the build)"
+    else
+        fail=$((fail + 1)); echo "FAIL layout_stops: the stopped script passed on stale views"
+    fi
+else
+    fail=$((fail + 1)); echo "FAIL layout_stops: the clean build failed (see $lc/run1.out)"
+fi
 echo "known misses: $missed"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ] && [ $pass -gt 0 ]
