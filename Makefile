@@ -16,7 +16,7 @@ netlists: $(NETLISTS)
 layout: $(LAYOUTS)
 
 # xschem netlists each schematic as a subcircuit (scripts/netlist.sh)
-build/%.spice: xschem/%.sch scripts/netlist.sh docs/cells.md $(wildcard xschem/*.sym)
+build/%.spice: xschem/%.sch scripts/netlist.sh doc/cells.md $(wildcard xschem/*.sym)
 	@mkdir -p build
 	bash scripts/netlist.sh $*
 # ld_driver's netlist carries its parts' subcircuits
@@ -47,7 +47,7 @@ check-shooting: all
 	bash scripts/compare_shooting.sh build/check/drive/spec/driver_drive/*/run.log \
 	    build/check/plain/spec/driver_plain/*/run.log
 
-# ngspice device figures behind the hand sizing (docs/driver.md), tt at 27 degC
+# ngspice device figures behind the hand sizing (doc/driver.md), tt at 27 degC
 sizing-data:
 	@mkdir -p build/sizing
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/sizing/models.sp

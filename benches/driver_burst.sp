@@ -3,8 +3,8 @@ driver_burst: ld_driver from rest, 12 cycles, clock stopped high for two tau, 8 
 * parked cycles, runs 12 cycles, stops high for ceil(2 tau_max / T) cycles, restarts for 8
 * cycles and parks again. vgs_peak_v is the peak |Vgs| of either driver transistor over the
 * whole run (PMOS: pg - VHV either sign; NMOS: clk5); the other stress figures are printed
-* too (issue 4 case 3). tau_max: R1 (C1 + C_g,eff + C_p) at its largest point, ff (high R
-* and C) at -20 degC: 0.43 us by docs/driver.md, rounded up.
+* too (the second review, case 3). tau_max: R1 (C1 + C_g,eff + C_p) at its largest point,
+* ff (high R and C) at -20 degC: 0.43 us by doc/driver.md, rounded up.
 .param tclk = 100p
 .param tau_max = 0.45u
 .param per = {1/fus}

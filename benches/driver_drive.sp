@@ -1,14 +1,14 @@
 driver_drive: ld_driver settled at {fus}, one 1.8 V clock, OUT into 1 pF
-* Settled state by shooting on pg (architecture section 4, with the fix of issue 4 case 1):
-* the preset of pg is moved until pg is equal one cycle apart, with no reference to VHV,
-* so a bias fault on pg shows in the figures instead of being hidden by the preset.
+* Settled state by shooting on pg (architecture section 4, with the second review's fix of
+* case 1): the preset of pg is moved until pg is equal one cycle apart, with no reference
+* to VHV, so a bias fault on pg shows in the figures instead of being hidden by the preset.
 * Round k presets pg = p at t = 0 (clock high), samples q1 = pg(T) and q2 = pg(2T), and
 * stops when |q2 - q1| < 5 mV; else the next preset extrapolates the geometric settling
 * (ratio r = (q2 - q1) / (q1 - p)): p' = q2 + (q2 - q1) r / (1 - r). At most 4 rounds; the
 * figures come from cycles 2 to 5 of the converged round. No convergence: no figure, and
 * the run is void. Crossing measures that never cross print a finite failing value (DR-2).
 .param tclk = 100p
-* first guess with the clock high: VHV + k V5 / 2 with a round k = 0.85 (docs/driver.md
+* first guess with the clock high: VHV + k V5 / 2 with a round k = 0.85 (doc/driver.md
 * gives 0.79); the shooting moves it
 .param pgic = {vhv + 0.85*v5/2}
 Vdd vdd 0 {vdd}
@@ -124,7 +124,7 @@ meas tran m_pgmax max v(xdut.pg) from=$&ta to=$&tb
 let vgd_peak_v = m_vgd
 let vgs_pos_peak_v = m_vgsp
 let vc1_peak_v = m_vc1
-* for the hand figures (docs/driver.md): the coupling ratio k at the clock's fall in cycle 3,
+* for the hand figures (doc/driver.md): the coupling ratio k at the clock's fall in cycle 3,
 * pg's step over clk5's from 1 ns before to 5 ns after, once OUT has risen (Miller included);
 * the settled PMOS drive V_sg,on 5 ns after that fall; its peak; pg's peak-to-peak swing
 let te = 3*per + per/4
@@ -135,7 +135,7 @@ meas tran m_pg1 find v(xdut.pg) at=$&tk1
 meas tran m_c50 find v(xdut.clk5) at=$&tk0
 meas tran m_c51 find v(xdut.clk5) at=$&tk1
 let k_ratio = (m_pg0 - m_pg1)/(m_c50 - m_c51)
-* delays in cycle 3 for the duty budget (docs/driver.md): CLK at VDD / 2 to clk5 at V5 / 2
+* delays in cycle 3 for the duty budget (doc/driver.md): CLK at VDD / 2 to clk5 at V5 / 2
 * (ld_ls5) and to OUT at VHV / 2 (the whole driver); a crossing never made keeps T / 2
 let vddv = v(vdd)[0]
 let v5v = v(v5)[0]

@@ -1,6 +1,7 @@
 driver_plain: ld_driver by a plain transient of 40 cycles, the second simulation of driver_drive
-* Issue 4 case 1 asks that the shooting of driver_drive be checked at one point against a
-* plain transient longer than 5 tau: 40 cycles are 3.3 us, over 8 tau_max (docs/driver.md).
+* The second review, case 1, asks that the shooting of driver_drive be checked at one point
+* against a plain transient longer than 5 tau: 40 cycles are 3.3 us, over 8 tau_max
+* (doc/driver.md).
 * pg starts at VHV, with no preset of its settled level; the figures come from the last 4
 * cycles, by measures written apart from driver_drive's (crossings by 'when').
 * Run by `make check-shooting` at tt, with driver_drive; no row reads it.

@@ -1,13 +1,15 @@
 driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in both orders
 * VHV ramps 0-10-0 V in 10 us each, with the clock parked high (architecture section 1).
 * V5 ramps in 10 us too: the plan set no V5 ramp, and a fast V5 step with VHV up lifts pg
-* by k V5 (issue 4 case 3), so the operating rules (docs/driver.md) state 10 us for both.
+* by k V5 (the second review, case 3), so the operating rules (doc/driver.md) state 10 us
+* for both.
 * Part A, V5 first: V5 up, VHV up, wait 5 tau_max, 8 clock cycles (the operating rule of
-* issue 4 case 2: start the clock no sooner than 5 tau after the last rail settles), park,
-* VHV down, V5 down. Part B, V5 last: VHV up, V5 up, wait, 8 cycles, park, V5 down, VHV down.
+* the second review, case 2: start the clock no sooner than 5 tau after the last rail
+* settles), park, VHV down, V5 down. Part B, V5 last: VHV up, V5 up, wait, 8 cycles, park,
+* V5 down, VHV down.
 * vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run (the row's);
 * vgs_ramp_peak_v is the PMOS's outside the bursts, from the ramps alone, and vgs_vhv_up_v
-* the PMOS's over part A's VHV ramp up alone (docs/driver.md, power-up stress).
+* the PMOS's over part A's VHV ramp up alone (doc/driver.md, power-up stress).
 .param tclk = 100p
 .param tau_max = 0.45u
 .param tramp = 10u

@@ -1,6 +1,6 @@
-# design/sizes.tcl: written by hand from docs/driver.md (first-cut sizing) until the sizing
-# tool generates it. One source of sizes for the layout scripts in layout/; the xschem
-# schematics carry the same values and LVS holds the two together.
+# design/sizes.tcl: sizes worked out in doc/driver.md's calculation, until the sizing tool writes them.
+# One source of sizes for the layout scripts in layout/; the xschem schematics carry the
+# same values and LVS holds the two together.
 # Units: um. Names: <instance>_<w|l|m>; every MOS is thick oxide (g5v0d10v5), L >= 0.5 um.
 namespace eval ::ld {
     # ld_hv_inverter: driver PMOS (gate pg, source and n-well VHV) and NMOS (gate clk5)

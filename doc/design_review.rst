@@ -1,14 +1,250 @@
-Design review: cases of the second review of the plan
-======================================================
+lissomdrive: review table
+=========================
 
-Cases filed in issue 4, found by reading the plan; each was tried here with the shortest
-simulation that shows it, on the schematic of ld_driver at commit e636100 (sizes of
-design/sizes.tcl: C1 295 fF, R1 825 kOhm, tau 0.31 us at tt and 0.43 us at its largest).
-"Runs" below are ``signoff sim signoff/channel.toml BENCH --schematic --at fus=12e6`` on
-that commit with the edit named. Rows and benches named are in signoff/channel.toml.
+Every finding of the plan's reviews has one row here, with what now covers it in this
+project or what will. DR-1 to DR-13 are the first table of the plan's design review, the
+four cases of its second review follow, and DR-14 to DR-18 come from its section Review of
+the sizing tool. We tried each case of the second review with a short run, and the figures
+of those runs are in the sections under the table. Names in brackets in the state column
+are rows of signoff/pending.
 
-Case 1: the settling loop assumed the bias it should prove
-------------------------------------------------------------
+We grade a finding high when its failing case could damage a device or let a chip outside
+the specification pass sign-off, medium when it would stop sign-off from running, void a
+run, hide a planted fault or leave a design that fails a row only late, and low when it
+touches neither the chip nor sign-off's verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 22 8 22 22 12
+
+   * - \#
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - the test or run that covers it
+     - state
+   * - DR-1
+     - CI cannot finish
+     - One bench settling pg for each of 8 codes, 100 cycles or more a code, in about 100
+       runs takes hours on 2 cores.
+     - medium
+     - Four short benches, the settled state reached by shooting on pg's preset, a run
+       budget of 15 s for drive and 60 s for phase (architecture section 4).
+     - driver_drive shoots to the settled state (at most 4 rounds of 6 cycles), and
+       driver_burst and driver_powerup run one stretch each. Run times are in doc/runs.md,
+       and ``.ci/run`` prints CI's time. The channel's phase bench and its 40 mismatch
+       samples do not exist yet.
+     - covered for the driver, open for the channel (channel:spec:phase,
+       channel:spec:phase_mc)
+   * - DR-2
+     - A planted fault voids the run instead of failing a row
+     - With R1 on 5 V, OUT never falls below 10 %, the fall measure fails and the run is
+       void, which is no catch. C1 / 4 at ss gives no 90 % crossing, with the same result.
+     - medium
+     - Every crossing measure prints a finite failing value when the level is never
+       reached. Swing is max - min, and current and duty are integrals.
+     - driver_drive keeps the half period when a level is never reached. Tests
+       drive_no_top, drive_rise_past and drive_fall_past (tests/run.sh). R1 on V5 on the
+       schematic fails all five drive rows with finite figures (the second review, case 1).
+     - covered for the driver benches, the planted faults open (lissomdrive:fault:\*)
+   * - DR-3
+     - Three fault entries cannot test five row failures
+     - signoff runs one row per fault entry, so "C1 / 4 fails swing and rise" needs two.
+     - medium
+     - Five named fault entries, added with the channel benches they test.
+     - None yet.
+     - open (lissomdrive:fault:\*)
+   * - DR-4
+     - C1 / 4 may not fail the swing row
+     - At k near 0.9, C1 / 4 gives k near 0.69 and about 1.7 V of PMOS drive. OUT still
+       reaches 9.5 V inside the half period, and only rise fails.
+     - medium
+     - The sizing tool predicts each fault's rows, and the fault runs confirm or refute it.
+       A fault that survives is a listed miss, never a reason to weaken the design.
+     - The sizing tool's fault prediction and the fault runs, neither written yet.
+     - open (lissomdrive:size:fault_prediction, lissomdrive:fault:c1_quarter_swing)
+   * - DR-5
+     - PMOS gate-to-drain overstress on every cycle, seen by no row
+     - pg's cycle mean is VHV, so while OUT is low pg sits near 12 V, about 12 V gate to
+       drain and +2 V gate to source.
+     - high
+     - The benches print vgd_peak_v and vgs_pos_peak_v, and the datasheet sets them beside
+       the kit's stated ranges.
+     - driver_drive, driver_burst and driver_powerup print vgd_peak_v and vgs_pos_peak_v,
+       and doc/driver.md gives the worst of the three. They are not yet set beside the
+       kit's stated ranges.
+     - printed, open (lissomdrive:study:device_ranges)
+   * - DR-6
+     - C1 holds 7 to 10 V
+     - C1 sits between clk5 (0 to 5 V) and pg (about 8 to 12 V), and the kit states a
+       narrower range for the MIM.
+     - high
+     - vc1_peak_v printed and set beside the kit's stated range in the datasheet. A series
+       split of C1 is the alternative to study there.
+     - All three driver benches print vc1_peak_v, and doc/driver.md gives the worst (C1
+       holds about VHV while V5 is off, in driver_powerup). The kit's range and a series
+       split are not studied yet.
+     - printed, open (lissomdrive:study:device_ranges)
+   * - DR-7
+     - A fast 10 V ramp breaks the PMOS gate
+     - With EN low and clk5 high, VHV ramping 0 to 10 V in 200 ns leaves pg held down by C1,
+       about 7.5 V of Vsg.
+     - high
+     - A power-up bench with 10 us ramps up and down in both orders with V5, a binding row
+       at the stress limit, and the ramp stated in the datasheet.
+     - driver_powerup (VHV and V5 ramps of 10 us, both orders) and the row
+       driver_stress_powerup at 15 points. The ramp is an operating rule in doc/driver.md.
+     - covered for the driver, the datasheet open (lissomdrive:views:datasheet)
+   * - DR-8
+     - A stopped clock leaves the channel unparked
+     - Clocks stop with clk5 low and OUT floats at 10 V. EN low does nothing because the
+       retime flop needs an edge, and the restart drives pg to about 14 V while OUT falls.
+     - high
+     - EN falling acts at once and EN rising is retimed. The burst bench stops and restarts
+       the clock.
+     - driver_burst stops the clock high for two tau_max and restarts it (row
+       driver_stress). The asynchronous EN fall is in the logic, not built yet.
+     - covered for the driver, open for EN (lissomdrive:cell:ld_logic)
+   * - DR-9
+     - The worst corners for rise and stress were not in the table
+     - ss with high R and C gives the strongest coupling, not the weakest. At ss with low R
+       and C, rise grows about 15 %, and duty is worst at sf and fs.
+     - high
+     - Corners ss with low R and C, ff with high R and C, sf and fs, 5 corners by 3
+       temperatures, in the locked table.
+     - Every driver row runs at the locked 5 corners by 3 temperatures after extraction.
+     - covered
+   * - DR-10
+     - Duty cycle had no budget
+     - At ss, -20 degC, rise-fall mismatch, pg's lag and the shifter's skew add to about
+       2.9 ns against 3.3 ns at 12 MHz and 2.7 ns at 15 MHz.
+     - medium
+     - A skew equation in the sizing model with a 1.5 ns budget, NMOS and shifter matched
+       to the PMOS.
+     - Row driver_duty at 15 points, and the skew budget by the equations in doc/driver.md
+       (section 2, row 14). The sizing tool's skew equation is not written yet.
+     - covered by the row, open in the sizing tool (lissomdrive:size:\*)
+   * - DR-11
+     - A channel issue cannot fit three hours
+     - One fault entry is a rebuild and 15 runs, so a whole channel with faults and whole
+       sign-off runs goes far past three hours.
+     - low
+     - The work is split into the driver cells, the sizing tool, the logic, the channel top
+       and the faults with their benches.
+     - This step lands the driver cells only.
+     - covered
+   * - DR-12
+     - The Verilog-A model would misbehave under the installed OpenVAF
+     - Event bodies run at every time point and variables keep no state, so a code shifted
+       on a crossing changes at every step.
+     - low
+     - The code as three static pins, and state on internal nodes (pg with ddt).
+     - No model yet.
+     - open (lissomdrive:views:verilog_a)
+   * - DR-13
+     - The DLL's taps follow the reference duty
+     - Locking tap 4 to the reference's falling edge gives D x 90 deg per stage, so a 47 %
+       reference gives 4.05 deg of channel phase error.
+     - high
+     - Eight stages locked over one whole period, rising to rising, with taps 0 to 3.
+     - The DLL is not built. Its description (doc/dll.md) adds a duty rule per tap (the
+       second review, case 4).
+     - open (lissomdrive:dll:\*)
+   * - second review, case 1
+     - The settling loop assumed the bias it should prove
+     - Shooting that moves pg's preset until pg's mean is VHV converges near the healthy
+       preset with R1 on V5, whose true mean is 5 V, and reads partly sagged cycles.
+     - medium
+     - driver_drive shoots for periodicity, with no reference to VHV.
+     - The run under case 1 below (all five drive rows fail with R1 on V5), and
+       driver_plain against driver_drive at tt, 27 degC (``make check-shooting``, in CI).
+     - covered for the bench, the planted fault open (lissomdrive:fault:r1_to_5v_current,
+       lissomdrive:fault:r1_to_5v_stress)
+   * - second review, case 2
+     - Enabling soon after the VHV ramp stacks two stresses
+     - With the plan's tau of 2 us, pg is 1.6 V below VHV after a 10 us ramp, and the first
+       edge adds k V5.
+     - high
+     - The clock starts no sooner than 5 tau_max after the last rail settles (doc/driver.md,
+       operating rules).
+     - driver_powerup starts an 8-cycle burst at exactly that wait in both rail orders, and
+       the row driver_stress_powerup holds it to 5.25 V. Runs under case 2 below.
+     - covered for the driver, open for EN (lissomdrive:cell:ld_logic)
+   * - second review, case 3
+     - Gate-drain and C1 stress peak outside the drive bench
+     - A 100 ns V5 step with VHV up gives the PMOS 12.98 V gate to drain and 2.98 V of
+       positive Vgs, against 11.95 V and 2.02 V with the 10 us ramp.
+     - high
+     - All three driver benches print vgd_peak_v, vgs_pos_peak_v and vc1_peak_v, and V5
+       ramps in 10 us as VHV does.
+     - driver_burst and driver_powerup print the three figures, and doc/driver.md takes
+       the worst of all three benches. Runs under case 3 below.
+     - printed, open (lissomdrive:study:device_ranges, lissomdrive:views:datasheet)
+   * - second review, case 4
+     - Nothing holds the duty of the DLL taps
+     - Locking rising edges leaves each tap at the reference's duty, and a 42 % reference
+       gives OUT 58 % high on code 0, outside the duty row's 46 to 54 %.
+     - high
+     - Every tap holds 50 +- 1 % (doc/dll.md), and the channel's benches run at both ends.
+     - None yet, there is no DLL. The pending row lissomdrive:dll:bench_taps names the rule.
+     - open (lissomdrive:dll:bench_taps)
+   * - DR-14
+     - The overshoot equation gave the end-of-half value, and the search was rewarded for
+       lowering R1
+     - The plan gave k V5 a / (1 + a) for the positive Vgs peak, 1.85 V against 2.11 V at
+       the built sizes. At R1 = 50 kOhm it would report 0.38 V against 3.58 V while rise
+       improves.
+     - high
+     - In the plan, V_gs,pos = k V5 / (1 + a), and the search bounds droop (15 %) and
+       positive Vgs.
+     - the sizing tool's equations (added with the tool)
+     - open
+   * - DR-15
+     - Search margins were smaller than the accepted prediction error
+     - Margin 15 % and compare tolerance 20 %, while the fall equation reads 18 % low, so a
+       fall sized to 4.25 ns extracts near 5.02 ns.
+     - medium
+     - In the plan, per-figure calibration from the last signoff run, and a compare
+       tolerance of 10 % after calibration.
+     - the sizing tool's equations (added with the tool)
+     - open
+   * - DR-16
+     - A relative compare cannot catch a swapped sense or a factor of 2 near a fixed value
+     - Duty with the skew's sign swapped predicts 51.66 % against 48.70 %, 6 % apart. The
+       stress row is always the NMOS (5.02 to 5.07 V), hiding a factor of 2.2 in the PMOS
+       power-up figure.
+     - medium
+     - In the plan, departures compared with sign and an absolute tolerance, and stress
+       compared device by device.
+     - the sizing tool's equations (added with the tool)
+     - open
+   * - DR-17
+     - No swing equation, so the swing row and the C1 / 4 swing fault were never predicted
+     - C1 / 4 at tt gives k 0.49 and a drive of 1.42 V falling to 1.02 V, while the tool
+       printed 10.0 V at every size.
+     - medium
+     - In the plan, OUT integrated over the half period with the decaying drive from the
+       DC tables, and swing as high minus low level.
+     - the sizing tool's equations (added with the tool)
+     - open
+   * - DR-18
+     - R1 on V5 was predicted with equations that assume pg's mean is VHV
+     - The tool would predict that both r1_to_5v rows pass, while in the circuit the parked
+       PMOS has 5 V of Vsg and the crowbar averages above 1.7 mA.
+     - medium
+     - In the plan, pg's mean is V_R1 in every drive and stress equation, with a DC crowbar
+       term.
+     - the sizing tool's equations (added with the tool)
+     - open
+
+The runs below are on the schematic of ld_driver at commit e636100 (sizes of
+design/sizes.tcl, C1 295 fF, R1 825 kOhm, tau 0.31 us at tt and 0.43 us at its largest).
+Each is ``signoff sim signoff/channel.toml BENCH --schematic --at fus=12e6`` on that commit
+with the edit named. Rows and benches named are in signoff/channel.toml.
+
+Second review, case 1: the settling loop assumed the bias it should prove
+--------------------------------------------------------------------------
 Held for the plan. Shooting that moves pg's preset until pg's cycle mean is VHV presumes
 R1 returns pg to VHV. With R1 on V5 the true mean is 5 V, yet such a loop converges near
 the healthy preset and reads figures from a few cycles that have sagged only partly.
@@ -22,23 +258,23 @@ point against a plain 40-cycle transient (driver_plain, ``make check-shooting``,
 The planted fault itself (r1_to_5v_current, r1_to_5v_stress) is not planted yet; it stays
 on the pending list.
 
-Case 2: enabling soon after the VHV ramp stacks two stresses
--------------------------------------------------------------
+Second review, case 2: enabling soon after the VHV ramp stacks two stresses
+----------------------------------------------------------------------------
 Held for the plan (tau 2 us leaves pg 1.6 V below VHV after a 10 us ramp, and the first
 edge adds k V5). With this design's tau it stays inside the limit. Run, driver_powerup with
 the clock started at the end of each ramp (no wait), ff, ss and tt at -20, 27, 85 degC:
-PMOS |Vgs| peak 4.54 V (ff, -20 degC), against 4.23 V with the wait below; limit 5.25 V.
+PMOS \|Vgs\| peak 4.54 V (ff, -20 degC), against 4.23 V with the wait below; limit 5.25 V.
 
 Fixed as a rule and a bench: start the clock (later, raise EN) no sooner than 5 tau_max
-(2.25 us) after the last rail settles (docs/driver.md, operating rules). driver_powerup
+(2.25 us) after the last rail settles (doc/driver.md, operating rules). driver_powerup
 starts an 8-cycle burst at exactly that wait in both rail orders, and the row
 driver_stress_powerup holds it to 5.25 V. The channel's EN is not built yet; the rule
 goes into its description when it is (lissomdrive:cell:ld_logic stays pending).
 
-Case 3: gate-drain and C1 stress peak outside the drive bench
--------------------------------------------------------------
+Second review, case 3: gate-drain and C1 stress peak outside the drive bench
+-----------------------------------------------------------------------------
 Held for the plan. driver_burst and driver_powerup now print vgd_peak_v, vgs_pos_peak_v
-and vc1_peak_v as well, and docs/driver.md takes the worst over all three benches. The V5
+and vc1_peak_v as well, and doc/driver.md takes the worst over all three benches. The V5
 ramp is now stated (10 us, as VHV's) and used in driver_powerup. Run, driver_powerup with
 V5 stepped up in 100 ns in the V5-last order, tt, 27 degC: PMOS gate to drain 12.98 V and
 positive Vgs 2.98 V, against 11.95 V and 2.02 V with the 10 us ramp; C1 peaks at 9.49 V in
@@ -47,9 +283,9 @@ Setting these beside the kit's stated ranges stays open
 (lissomdrive:study:device_ranges); the datasheet is not built yet
 (lissomdrive:views:datasheet).
 
-Case 4: nothing holds the duty of the DLL taps
-----------------------------------------------
+Second review, case 4: nothing holds the duty of the DLL taps
+--------------------------------------------------------------
 Held for the plan, by reasoning; not built yet. Locking rising edges leaves each tap at
 the reference's duty, and OUT takes it through the channel. The rule is in the DLL's
-description (docs/dll.md: every tap 50 +- 1 %, the channel's benches at both ends), and
+description (doc/dll.md: every tap 50 +- 1 %, the channel's benches at both ends), and
 the pending row lissomdrive:dll:bench_taps now names it. No simulation: there is no DLL.

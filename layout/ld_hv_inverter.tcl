@@ -108,7 +108,7 @@ foreach geo [list $pg $ng] name {PG NG} {
     set feed($name) $xm
 }
 
-# ports in the order of docs/cells.md: PG NG OUT VHV VSS
+# ports in the order of doc/cells.md: PG NG OUT VHV VSS
 ::ld::port_um PG 1 metal2 input signal [expr {$feed(PG) - $m2w / 2}] [expr {$yt - 0.5}] [expr {$feed(PG) + $m2w / 2}] $yt
 ::ld::port_um NG 2 metal2 input signal [expr {$feed(NG) - $m2w / 2}] [expr {$yt - 0.5}] [expr {$feed(NG) + $m2w / 2}] $yt
 ::ld::port_um OUT 3 metal2 output signal [expr {$xr - 0.5}] $yo0 $xr $yo1

@@ -80,7 +80,7 @@ set yt [expr {$ty1 - 0.085}]
 set ytop [expr {max([lindex $rall 3], $yt + 0.18) + 0.3}]
 ::ld::paint_um metal2 [expr {$tx0 + 0.25}] [expr {$yt - 0.18}] [expr {$tx1 - 0.25}] $ytop
 
-# ports in the order of docs/cells.md: CLK5 PG VHV VSS
+# ports in the order of doc/cells.md: CLK5 PG VHV VSS
 ::ld::port_um CLK5 1 metal3 input signal $m3x0 $m3y0 [expr {$m3x0 + 1.0}] $m3y1
 ::ld::port_um PG 2 metal2 output signal 0 $ypad0 1.0 $ypad1
 ::ld::port_um VHV 3 metal2 inout power 0 [expr {$yv - $wm / 2}] 0.5 [expr {$yv + $wm / 2}]

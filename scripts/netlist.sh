@@ -34,11 +34,11 @@ if grep -qiE "error|not found|cannot|can't|failed" "$log"; then
     grep -iE "error|not found|cannot|can't|failed" "$log" >&2
     exit 1
 fi
-# docs/cells.md is the contract: "### CELL: PORT PORT ..." must equal the .subckt line
-want=$(sed -n "s/^### $cell: *//p" "$root/docs/cells.md" 2>/dev/null | head -1)
+# doc/cells.md is the contract: "### CELL: PORT PORT ..." must equal the .subckt line
+want=$(sed -n "s/^### $cell: *//p" "$root/doc/cells.md" 2>/dev/null | head -1)
 got=$(grep -i -m1 "^\.subckt $cell\b" "$tmp/$cell.spice" | cut -d' ' -f3-)
 if [ -n "$want" ] && [ "$(echo $want)" != "$(echo $got)" ]; then
-    echo "netlist.sh: $cell ports '$got' differ from docs/cells.md '$want' (pin order of xschem/$cell.sym)" >&2
+    echo "netlist.sh: $cell ports '$got' differ from doc/cells.md '$want' (pin order of xschem/$cell.sym)" >&2
     exit 1
 fi
 mv "$tmp/$cell.spice" "$out"

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {ld_driver: ld_ls5 (CLK to clk5), ld_rc_shifter (clk5 to pg), ld_hv_inverter (OUT); docs/cells.md} 0 -520 0 0 0.3 0.3 {}
+T {ld_driver: ld_ls5 (CLK to clk5), ld_rc_shifter (clk5 to pg), ld_hv_inverter (OUT); doc/cells.md} 0 -520 0 0 0.3 0.3 {}
 N -320 -200 -220 -200 {lab=CLK}
 N -60 -200 60 -200 {lab=clk5}
 N 60 -200 60 -50 {lab=clk5}

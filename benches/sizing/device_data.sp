@@ -1,4 +1,4 @@
-device_data: ngspice device figures behind the hand sizing of docs/driver.md (tt, 27 degC)
+device_data: ngspice device figures behind the hand sizing of doc/driver.md (tt, 27 degC)
 * Run by `make sizing-data`, which puts the kit's tt models in build/sizing/models.sp.
 * Sizes as design/sizes.tcl: PMOS 4 x 10/0.5, NMOS 2 x 4/0.5, C1 12 x 12 um, R1 4 x 28 um.
 .include models.sp

@@ -12,7 +12,7 @@ extracted channel; the whole `signoff run` inside CI's 60 minutes on 2 cores.
 | 4 | the same for driver_plain (40 cycles; `make check-shooting` only) | e08fae4 | 1 | 36.1 s |
 | 5 | whole `signoff run signoff/channel.toml` (drc, lvs, pex, lef of 4 cells; 45 bench runs) | 18585d1 | 8 | 91 s |
 | 6 | the same with `-j 2` | 18585d1 | 2 | 270 s |
-| 7 | `.ci/run` on a clean clone with an empty HOME (run E of docs/driver.md): tests, build, check-shooting, whole signoff run | e08fae4 | 8 | 150 s |
+| 7 | `.ci/run` on a clean clone with an empty HOME (run E of doc/driver.md): tests, build, check-shooting, whole signoff run | e08fae4 | 8 | 150 s |
 
 Each time includes signoff's own work for that run (copying the extracted netlist and the
 models header); runs 1-3 are one point each of the 15 that each row runs.

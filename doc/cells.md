@@ -2,7 +2,7 @@
 
 The driver of one channel, as architecture section 1 draws it: ld_driver = ld_ls5 +
 ld_rc_shifter + ld_hv_inverter. Sizes are in design/sizes.tcl (names below are its
-variables); the sizing is in docs/driver.md. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
+variables); the sizing is in doc/driver.md. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
 __pfet_g5v0d10v5 (thick oxide); the 1.8 V input inverter is thick oxide too, so that each
 cell is one HV region and no thin gate sees 5 V.
 
@@ -47,7 +47,7 @@ Nets clk5 and pg are labelled on metal in ld_driver, so benches probe and preset
 v(xdut.clk5) and v(xdut.pg) after extraction. CLK high parks the driver: clk5 high, NMOS on,
 OUT low, pg at VHV, PMOS off.
 
-## Layouts (run E of docs/driver.md: drc, lvs, pex and lef pass for all four)
+## Layouts (run E of doc/driver.md: drc, lvs, pex and lef pass for all four)
 
 | cell | size | floorplan |
 |---|---|---|

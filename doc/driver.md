@@ -116,9 +116,10 @@ These are not yet set beside the kit's stated operating ranges (lissomdrive:stud
 ## 5. Operating rules the driver's benches assume
 
 1. VHV ramps 0-10 V and 10-0 V in 10 us or slower (driver_powerup).
-2. V5 ramps in 10 us or slower too (issue 4 case 3: a 100 ns V5 step with VHV up gives the
-   PMOS 2.98 V of positive Vgs against 2.02 V, on the schematic; doc/design_review.rst).
+2. V5 ramps in 10 us or slower too (the second review, case 3: a 100 ns V5 step with VHV up
+   gives the PMOS 2.98 V of positive Vgs against 2.02 V, on the schematic;
+   doc/design_review.rst).
 3. The clock (later, EN) starts no sooner than 5 tau_max = 2.25 us after the last rail
-   settles (issue 4 case 2); driver_powerup starts its burst at exactly that wait.
+   settles (the second review, case 2); driver_powerup starts its burst at exactly that wait.
 4. The clock parks high: clk5 high, NMOS on, OUT low, pg at VHV (driver_burst stops it high
    for two tau_max and restarts it).
