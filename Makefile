@@ -1,6 +1,4 @@
-# lissomdrive: build the driver cells from source and sign them off.
-#   make run    netlists and layouts from source, then `signoff run signoff/channel.toml`
-#   make test   everything CI checks
+# lissomdrive: build the driver cells from source, size them and sign them off.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PDK_ROOT ?= /opt/pdk
@@ -8,8 +6,10 @@ export PDK_ROOT
 CELLS := ld_hv_inverter ld_rc_shifter ld_ls5 ld_driver
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/%.gds)
+LISSOMDRIVE := bin/lissomdrive
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout run test unit clean sizing-data check-shooting
+.PHONY: all netlists layout run test unit clean check-shooting devices reference predict compare
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -31,13 +31,18 @@ build/ld_driver.gds: build/ld_hv_inverter.gds build/ld_rc_shifter.gds build/ld_l
 run: all
 	signoff run signoff/channel.toml
 
-unit:
+unit: build/ld_ls5.spice
 	bash tests/run.sh
+	tclsh tests/tcl/all.tcl
 
-# CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), then
-# the open list
+# CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), the
+# tool's reference and its comparison with the sign-off's figures, then the open list.
+# compare writes into build/compare/ here; `make compare` writes the committed copies.
 test: unit all check-shooting
 	signoff run signoff/channel.toml
+	$(LISSOMDRIVE) reference -j $(JOBS)
+	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
+	    --calibration build/compare/calibration.tcl
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 # driver_drive's shooting against a plain 40-cycle transient, extracted ld_driver, tt 27 degC
@@ -47,12 +52,19 @@ check-shooting: all
 	bash scripts/compare_shooting.sh build/check/drive/spec/driver_drive/*/run.log \
 	    build/check/plain/spec/driver_plain/*/run.log
 
-# ngspice device figures behind the hand sizing (doc/driver.md), tt at 27 degC
-sizing-data:
-	@mkdir -p build/sizing
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/sizing/models.sp
-	cp benches/sizing/device_data.sp build/sizing/
-	cd build/sizing && ngspice -b device_data.sp 2>&1 | grep -E '^[a-z0-9_]+ = '
+# the sizing tool (doc/sizing.md)
+devices: build/ld_ls5.spice
+	$(LISSOMDRIVE) devices -j $(JOBS)
+
+reference: build/ld_ls5.spice
+	$(LISSOMDRIVE) reference -j $(JOBS)
+
+predict: build/ld_ls5.spice
+	$(LISSOMDRIVE) predict -j $(JOBS)
+
+# after `make run`: the comparison table of doc/sizing.md and design/calibration.tcl
+compare: build/ld_ls5.spice
+	$(LISSOMDRIVE) compare -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -557,8 +557,8 @@ proc ::lissomdrive::devices::tables {kit points ls5 netlist folder jobs {force 0
     foreach corner $points {
         set key [key $kit $corner $ls5 $netlist]
         set path [table_path $folder $corner]
-        if {!$force && [file exists $path]} {
-            set table [load_table $path]
+        # a garbled table counts as stale
+        if {!$force && [file exists $path] && ![catch {load_table $path} table]} {
             if {[dict get $table key] eq $key} {
                 dict set tables [file rootname [file tail $path]] $table
                 continue

@@ -39,7 +39,8 @@ proc ::lissomdrive::equations::lookup {table x y} {
         + $u * ((1 - $v) * [lindex $row1 $j] + $v * [lindex $row1 $j1])}]
 }
 
-# Linear interpolation over a list (clamped), for ld_ls5's figures over its load.
+# Linear interpolation over a list, extended linearly past its ends, for ld_ls5's figures
+# over its load.
 proc ::lissomdrive::equations::interpolate {xs ys x} {
     if {$x <= [lindex $xs 0]} {
         set i 0
@@ -322,11 +323,13 @@ proc ::lissomdrive::equations::crowbar_dc_a {pmos nmos wp_um wn_um vsg_v vgs_v v
     return [list [expr {0.5 * ($ip + $in)}] $out]
 }
 
-# Settled OUT: both halves integrated until OUT's low level repeats within 1 mV. Needs the
-# pg cycle (pg_cycle) and the device tables; returns swing, rise, fall, the 50 % delays
-# from clk5's mid-crossing, and VHV's charge per cycle.
+# Settled OUT for pg's cycle (pg_cycle) solved with OUT's levels level_low and level_high,
+# which also scale the Miller fractions: both halves are integrated until OUT's level at the
+# start of a cycle repeats within 1 mV. Returns swing, rise, fall, the 50 % delays from
+# clk5's mid-crossing, the levels OUT reached and VHV's charge per cycle; the caller moves
+# the levels until they are the ones reached.
 proc ::lissomdrive::equations::out_cycle {tables w pg v5_v vhv_v tau_s low_s high_s cout_f
-        edge_fall_s edge_rise_s out_low out_high} {
+        edge_fall_s edge_rise_s level_low level_high} {
     set common [dict create charge [dict get $tables pmos_gate_charge] \
         pmos [dict get $tables pmos] nmos [dict get $tables nmos] \
         wp_um [dict get $w p] wn_um [dict get $w n] w_um [dict get $w p] \
@@ -334,33 +337,35 @@ proc ::lissomdrive::equations::out_cycle {tables w pg v5_v vhv_v tau_s low_s hig
     set charge [dict get $tables pmos_gate_charge]
     set wp [dict get $w p]
     set period [expr {$low_s + $high_s}]
-    for {set cycle 0} {$cycle < 20} {incr cycle} {
-        # clk5 falls: V_sg steps x0 -> x1, then Miller takes it to x2 as OUT rises
-        set x0 [dict get $pg x0]
-        set x2 [dict get $pg x2]
-        set qm0 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $out_low}]]}]
-        set qm1 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $out_high}]]}]
-        set rise [half_period [dict merge $common [dict create rising 0 edge_s $edge_fall_s \
-            w_start [expr {$x0 - [dict get $pg voff]}] \
-            step_edge [expr {[dict get $pg x1] - $x0}] step_miller [expr {$x2 - [dict get $pg x1]}] \
-            vmiller $x2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]] \
-            $out_low $low_s]
-        set new_high [lindex [dict get $rise outs] end]
 
-        # clk5 rises: V_sg steps xl -> y1, then Miller takes it to y2 as OUT falls
-        set xl [dict get $pg xl]
-        set y2 [dict get $pg y2]
-        set qm0 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $new_high}]]}]
-        set qm1 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $out_low}]]}]
-        set fall [half_period [dict merge $common [dict create rising 1 edge_s $edge_rise_s \
-            w_start [expr {$xl - [dict get $pg voff]}] \
-            step_edge [expr {[dict get $pg y1] - $xl}] step_miller [expr {$y2 - [dict get $pg y1]}] \
-            vmiller $y2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]] \
-            $new_high $high_s]
+    # clk5 falls: V_sg steps x0 -> x1, then Miller takes it to x2 as OUT rises
+    set x0 [dict get $pg x0]
+    set x2 [dict get $pg x2]
+    set qm0 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $level_low}]]}]
+    set qm1 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $level_high}]]}]
+    set rising [dict merge $common [dict create rising 0 edge_s $edge_fall_s \
+        w_start [expr {$x0 - [dict get $pg voff]}] \
+        step_edge [expr {[dict get $pg x1] - $x0}] step_miller [expr {$x2 - [dict get $pg x1]}] \
+        vmiller $x2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]]
+
+    # clk5 rises: V_sg steps xl -> y1, then Miller takes it to y2 as OUT falls
+    set xl [dict get $pg xl]
+    set y2 [dict get $pg y2]
+    set qm0 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $level_high}]]}]
+    set qm1 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $level_low}]]}]
+    set falling [dict merge $common [dict create rising 1 edge_s $edge_rise_s \
+        w_start [expr {$xl - [dict get $pg voff]}] \
+        step_edge [expr {[dict get $pg y1] - $xl}] step_miller [expr {$y2 - [dict get $pg y1]}] \
+        vmiller $y2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]]
+
+    set out_low $level_low
+    for {set cycle 0} {$cycle < 20} {incr cycle} {
+        set rise [half_period $rising $out_low $low_s]
+        set out_high [lindex [dict get $rise outs] end]
+        set fall [half_period $falling $out_high $high_s]
         set new_low [lindex [dict get $fall outs] end]
-        set settled [expr {abs($new_low - $out_low) < 1e-3 && abs($new_high - $out_high) < 1e-3}]
+        set settled [expr {abs($new_low - $out_low) < 1e-3}]
         set out_low $new_low
-        set out_high $new_high
         if {$settled} { break }
     }
     if {$cycle == 20} { ::lissomdrive::fail "OUT's settled cycle did not converge in 20 cycles" }

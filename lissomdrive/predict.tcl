@@ -103,7 +103,9 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
     set ncharge [dict get $table nmos_gate_charge]
     set cgn [expr {$wn * abs([lookup $ncharge $v5 0.0] - [lookup $ncharge 0.0 $vhv]) / $v5}]
 
-    # k, tau and ld_ls5's load to a fixed point; OUT's levels follow once OUT is solved
+    # k, tau and ld_ls5's load to a fixed point for OUT's levels; then OUT is solved and its
+    # levels move to those it reaches. A weak PMOS that stops short of VHV makes the levels
+    # swing from round to round, so a step that reverses is halved.
     set charge [dict get $table pmos_gate_charge]
     set ls5 [dict get $table ls5]
     set loads [dict get $ls5 loads]
@@ -111,7 +113,9 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
     set tau [time_constant_s $r1 $c1 [expr {0.2 * $c1}] [expr {$cp + $cpo}]]
     set out_low 0.0
     set out_high $vhv
-    for {set round 0} {$round < 4} {incr round} {
+    set damping 1.0
+    set last_move {0.0 0.0}
+    for {set round 0} {$round < 40} {incr round} {
         for {set i 0} {$i < 8} {incr i} {
             set cclk5 [expr {$cgn + $c1_drawn * (1.0 - $k) + [dict get $wiring clk5_ground]}]
             foreach name {rise_delay_s fall_delay_s rise_time_s fall_time_s overshoot_v undershoot_v} {
@@ -133,11 +137,16 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
         # clk5's 10-90 % time is 80 % of its linear edge
         set out [out_cycle $table $w $pg $v5 $vhv $tau $low $high $cout \
             [expr {$ls(fall_time_s) / 0.8}] [expr {$ls(rise_time_s) / 0.8}] $out_low $out_high]
-        set moved [expr {abs([dict get $out out_low] - $out_low) + abs([dict get $out out_high] - $out_high)}]
-        set out_low [dict get $out out_low]
-        set out_high [dict get $out out_high]
-        if {$moved < 0.01} { break }
+        set move [list [expr {[dict get $out out_low] - $out_low}] [expr {[dict get $out out_high] - $out_high}]]
+        if {max(abs([lindex $move 0]), abs([lindex $move 1])) < 2e-3} { break }
+        foreach now $move last $last_move {
+            if {$now * $last < 0} { set damping [expr {$damping / 2.0}]; break }
+        }
+        set out_low [expr {$out_low + $damping * [lindex $move 0]}]
+        set out_high [expr {$out_high + $damping * [lindex $move 1]}]
+        set last_move $move
     }
+    if {$round == 40} { ::lissomdrive::fail "OUT's levels did not settle in 40 rounds" }
 
     # delays through ld_ls5 and the driver, CLK's edge to OUT at VHV / 2
     set plh [expr {$ls(fall_delay_s) + [ifnone [dict get $out rise_mid_s] [expr {$period / 2.0}]]}]
@@ -192,8 +201,8 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
         ls_fall_delay_ns [expr {1e9 * $ls(fall_delay_s)}] \
         out_rise_delay_ns [expr {1e9 * $plh}] \
         out_fall_delay_ns [expr {1e9 * $phl}] \
-        out_low_v $out_low \
-        out_high_v $out_high \
+        out_low_v [dict get $out out_low] \
+        out_high_v [dict get $out out_high] \
         crowbar_dc_ua [expr {1e6 * [lindex [crowbar_dc_a [dict get $table pmos] [dict get $table nmos] \
             $wp $wn [dict get $pg x0] $v5 $vhv] 0]}] \
         cycles [dict get $out cycles]]
