@@ -72,7 +72,7 @@ test models_bad_res {res neither low nor high} -body {
 
 test key_follows_ls5 {another ld_ls5 size gives another key} -body {
     set corner {name tt process tt temp 27}
-    set netlist [file join $cases passive.log]
+    set netlist [file join $cases passive.out]
     expr {[::lissomdrive::devices::key sky130 $corner {mpc_w 4.5} $netlist]
         ne [::lissomdrive::devices::key sky130 $corner {mpc_w 5.0} $netlist]}
 } -result 1
@@ -82,19 +82,19 @@ test key_follows_ls5 {another ld_ls5 size gives another key} -body {
 test figures_read {the passives' fit} -body {
     # sheet 2000 Ohm and 100 Ohm an end give 57342.86 and 228771.43 Ohm at 10 and 40 um;
     # 2 fF/um2 and 0.15 fF/um give 53, 812 and 207.5 fF at 5 x 5, 20 x 20 and 5 x 20 um
-    set passive [::lissomdrive::devices::passive_figures [file join $cases passive.log]]
+    set passive [::lissomdrive::devices::passive_figures [file join $cases passive.out]]
     list [near [dict get $passive xhigh_sheet_ohm] 2000 1e-9] [near [dict get $passive xhigh_end_ohm] 100 1e-6] \
         [near [dict get $passive mim_area_f_per_um2] 2e-15 1e-6] \
         [near [dict get $passive mim_perimeter_f_per_um] 0.15e-15 1e-5]
 } -result {1 1 1 1}
 
 test figures_garbled {an ld: line that does not parse stops the tool} -body {
-    tool_error { ::lissomdrive::devices::read_figures [file join $cases garbled.log] {r0 r1} }
-} -match glob -result {unparsed ngspice line in *garbled.log: 'ld: r1 = 2.2877e5x'}
+    tool_error { ::lissomdrive::devices::read_figures [file join $cases garbled.out] {r0 r1} }
+} -match glob -result {unparsed ngspice line in *garbled.out: 'ld: r1 = 2.2877e5x'}
 
 test figures_missing {a figure the log does not hold} -body {
-    tool_error { ::lissomdrive::devices::read_figures [file join $cases passive.log] {r0 r9} }
-} -match glob -result {*passive.log has no figure r9}
+    tool_error { ::lissomdrive::devices::read_figures [file join $cases passive.out] {r0 r9} }
+} -match glob -result {*passive.out has no figure r9}
 
 test columns_count {a row with a column too many} -body {
     tool_error { ::lissomdrive::devices::read_columns [file join $cases columns.dat] 2 }
@@ -113,7 +113,7 @@ test dc_table_count {a sweep with a point missing} -body {
 } -match glob -result {*three_points.dat has 3 points, 4 wanted}
 
 test table_garbled {a device table that is no dict} -body {
-    tool_error { ::lissomdrive::devices::load_table [file join $cases garbled.log] }
+    tool_error { ::lissomdrive::devices::load_table [file join $cases garbled.out] }
 } -match glob -result {device table * is garbled}
 
 cleanupTests
