@@ -62,8 +62,11 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - The sizing tool predicts each fault's rows, and the fault runs confirm or refute it.
        A fault that survives is a listed miss, never a reason to weaken the design.
-     - The sizing tool's fault prediction and the fault runs, neither written yet.
-     - open (lissomdrive:size:fault_prediction, lissomdrive:fault:c1_quarter_swing)
+     - ``lissomdrive predict --fault c1_quarter`` predicts rise to fail (10.7 ns) and swing
+       to pass (9.83 V, both at ss, -20 degC), so the swing entry is expected to be a miss
+       (doc/sizing.md). The fault runs are not written yet.
+     - predicted, open (lissomdrive:size:fault_prediction,
+       lissomdrive:fault:c1_quarter_swing)
    * - DR-5
      - PMOS gate-to-drain overstress on every cycle, seen by no row
      - pg's cycle mean is VHV, so while OUT is low pg sits near 12 V, about 12 V gate to
@@ -122,9 +125,10 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - A skew equation in the sizing model with a 1.5 ns budget, NMOS and shifter matched
        to the PMOS.
-     - Row driver_duty at 15 points, and the skew budget by the equations in doc/driver.md
-       (section 2, row 14). The sizing tool's skew equation is not written yet.
-     - covered by the row, open in the sizing tool (lissomdrive:size:\*)
+     - Row driver_duty at 15 points. The tool's duty (equations.test, duty and out_duty)
+       is within 0.16 to 0.36 points of extraction at all 15 points, with the same worst
+       point (doc/sizing.md, run C1).
+     - covered
    * - DR-11
      - A channel issue cannot fit three hours
      - One fault entry is a rebuild and 15 runs, so a whole channel with faults and whole
@@ -198,8 +202,11 @@ touches neither the chip nor sign-off's verdict.
      - high
      - In the plan, V_gs,pos = k V5 / (1 + a), and the search bounds droop (15 %) and
        positive Vgs.
-     - the sizing tool's equations (added with the tool)
-     - open
+     - vgs_pos_peak_v in lissomdrive/equations.tcl, tested against the end-of-half value
+       (equations.test, vgs_pos_peak). ``predict`` reports the integrated peak, 2.25 V at
+       tt, 27 degC against driver_drive's 2.16 V, and within 4 % at all 15 points
+       (doc/sizing.md, run C1). The search and its bounds are not built yet.
+     - covered in the equations, open for the search
    * - DR-15
      - Search margins were smaller than the accepted prediction error
      - Margin 15 % and compare tolerance 20 %, while the fall equation reads 18 % low, so a
@@ -207,8 +214,11 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - In the plan, per-figure calibration from the last signoff run, and a compare
        tolerance of 10 % after calibration.
-     - the sizing tool's equations (added with the tool)
-     - open
+     - ``lissomdrive compare`` writes design/calibration.tcl and fails CI (``--strict``)
+       when swing, rise, fall, duty, current, k or the PMOS's first-cycle stress is outside
+       its tolerance at tt, 27 degC. Before calibration, fall reads 1.8 % high and rise
+       0.5 % high (run C1). The search's margins are not built yet.
+     - covered for the comparison, open for the search
    * - DR-16
      - A relative compare cannot catch a swapped sense or a factor of 2 near a fixed value
      - Duty with the skew's sign swapped predicts 51.66 % against 48.70 %, 6 % apart. The
@@ -217,8 +227,11 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - In the plan, departures compared with sign and an absolute tolerance, and stress
        compared device by device.
-     - the sizing tool's equations (added with the tool)
-     - open
+     - ``lissomdrive compare`` takes duty - 50, VHV - swing and the NMOS's overshoot as
+       departures, and the PMOS's burst, power-up and ramp stress apart from the NMOS's.
+       judging.test, compare_duty_sense (the swapped skew is 2.96 points apart) and
+       compare_factor_two.
+     - covered
    * - DR-17
      - No swing equation, so the swing row and the C1 / 4 swing fault were never predicted
      - C1 / 4 at tt gives k 0.49 and a drive of 1.42 V falling to 1.02 V, while the tool
@@ -226,8 +239,10 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - In the plan, OUT integrated over the half period with the decaying drive from the
        DC tables, and swing as high minus low level.
-     - the sizing tool's equations (added with the tool)
-     - open
+     - out_cycle and half_period in lissomdrive/equations.tcl (equations.test, out_rise,
+       out_fall, out_swing, out_never_reaches). C1 / 4 is predicted to swing 9.83 V at its
+       weakest point (doc/sizing.md).
+     - covered
    * - DR-18
      - R1 on V5 was predicted with equations that assume pg's mean is VHV
      - The tool would predict that both r1_to_5v rows pass, while in the circuit the parked
@@ -235,8 +250,11 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - In the plan, pg's mean is V_R1 in every drive and stress equation, with a DC crowbar
        term.
-     - the sizing tool's equations (added with the tool)
-     - open
+     - Every drive and stress proc takes V_R1 (equations.test, vsg_on, pg_cycle_r1_on_v5,
+       crowbar). ``predict --fault r1_to_5v`` predicts every row to fail; at tt, 27 degC it
+       gives 3.93 V of swing and 2816 uA, where the second review's case 1 run gave 4.00 V
+       and 2802 uA (predict.test, fault_r1_to_5v).
+     - covered
 
 The runs below are on the schematic of ld_driver at commit e636100 (sizes of
 design/sizes.tcl, C1 295 fF, R1 825 kOhm, tau 0.31 us at tt and 0.43 us at its largest).

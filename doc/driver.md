@@ -1,9 +1,11 @@
 # lissomdrive: the driver's first-cut sizing
 
 The hand sizing behind design/sizes.tcl, by the equations of architecture section 2, with
-the figure that the extracted bench gives beside each. Device figures come from
-`make sizing-data` (benches/sizing/device_data.sp: the kit's tt models at 27 degC);
-extracted figures come from the run named E below.
+the figure that the extracted bench gives beside each. Device figures come from the
+hand-sizing deck benches/sizing/device_data.sp at commit 645d549 (the kit's tt models at
+27 degC); `lissomdrive devices` has since replaced that deck, and doc/sizing.md sets the
+tool's predictions at all 15 points beside extraction. Extracted figures come from the run
+named E below.
 
 - Run P: `signoff sim signoff/channel.toml driver_powerup --at fus=12e6` at commit 58c186e,
   extracted, all 15 points; for the ramps' own stress, which run E's benches did not print.
@@ -17,7 +19,7 @@ Inputs: f_US = 12 MHz (T = 83.33 ns), VHV = 10 V, V5 = 5 V, C_load = 1 pF.
 Sizes: PMOS 4 x 10 / 0.5 um, NMOS 2 x 4 / 0.5 um (g5v0d10v5), C1 cap_mim_m3_1 12 x 12 um,
 R1 four res_xhigh_po_0p35 of 28 um in series; ld_ls5 as in design/sizes.tcl.
 
-## 1. Device figures (make sizing-data, tt, 27 degC)
+## 1. Device figures (the hand-sizing deck, tt, 27 degC)
 
 | figure | value | how |
 |---|---|---|

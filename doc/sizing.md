@@ -1,0 +1,189 @@
+# lissomdrive: the sizing tool
+
+The tool predicts every row of the driver from the kit's own device data, so that we can
+size the channel from f_US, VHV, V5 and C_load instead of by hand. This page describes what
+it measures, the equations it solves, the reference check, its predictions for today's
+sizes and for the planted faults, and how those predictions sit beside signoff's extracted
+figures. The sizes themselves are still the first cut of doc/driver.md; the search that
+will choose them is the next step.
+
+Runs named here are listed in doc/runs.md with their commit.
+
+## Commands
+
+| command | does | writes |
+|---|---|---|
+| `lissomdrive devices [-j N] [--force]` | ngspice runs of the kit's models at the 15 locked points (5 corners at -20, 27 and 85 degC), one thread a run, N at once | build/devices/CORNER_TEMP.tcl, one Tcl dict a point |
+| `lissomdrive reference` | the 400 fF / 800 kOhm high-pass by the equation and by an AC run of the kit devices that give those values | nothing; exit 1 past 5 % |
+| `lissomdrive predict [--sizes FILE] [--fault NAME]` | every driver row at the 15 points, its worst point, and the stress figures no row holds | a table on stdout |
+| `lissomdrive compare [REPORT]` | the predictions beside the figures of a signoff run | the generated part of this page, design/calibration.tcl |
+
+Every command takes `--kit` (only sky130), `--config` (signoff/channel.toml, for the
+corners and the rows' limits), `--sizes` (design/sizes.tcl) and `--tables` (build/devices).
+`predict` also takes `--fus`, `--vhv`, `--v5` and `--cload` (12e6, 10, 5 and 1p by default).
+
+## Device data
+
+`lissomdrive devices` writes four small decks a point into build/devices/run/POINT/ and
+turns their output into one table a point. The kit's model files are composed as signoff
+composes them for that corner (process, and the low or high R and C of ss and ff).
+
+| figure | how | in the table |
+|---|---|---|
+| PMOS and NMOS drain current | nested DC sweep of one 10 / 0.5 um PMOS and one 4 / 0.5 um NMOS (the driver's fingers), drain -0.5 to 11 V in 0.25 V, gate in 0.1 V (V_sg -4 to 10 V, V_gs -1 to 6.5 V) | A per um over (gate, drain) |
+| gate charge | the gate ramped at 0.1 V/ns with the drain held at each of 0 to 11 V in 0.5 V, plus the drain ramped with the gate off, integrated | C per um over (gate, drain); C_g,edge and C_g,eff over any swing follow from it |
+| drain charge | the drain ramped 0 to 11 V with the gate off | C per um over the drain; C_db over OUT's swing |
+| MIM | AC current of 5 x 5, 20 x 20 and 5 x 20 um at 1 MHz, fitted | F per um2 and per um of perimeter |
+| xhigh_po | 1 V across 10 and 40 um of res_xhigh_po_0p35 sitting at VHV above its substrate | Ohm per square and per end |
+| ld_ls5 | a transient of its schematic netlist (build/ld_ls5.spice) into 25 to 400 fF, IN at the corner's VDD | rise and fall delays, clk5's 10-90 % times, overshoot above V5 and undershoot below 0, over the load |
+
+A table is keyed by the checksum of the model files, ld_ls5's sizes and netlist, and the
+generator itself; a table that is missing, garbled or keyed otherwise is rebuilt, through
+a temporary file and a rename. An ngspice run that fails, a log line that does not parse
+or a figure that is missing stops the tool.
+
+At tt, 27 degC (run D1) the PMOS gives 64.5 uA/um at V_sg = 2.1 V and V_sd = 5 V, and its
+gate takes 1.279 fF/um over a swing of 2.125 V either side of its source with OUT low, and
+1.815 fF/um once OUT has risen (Miller). Those two are the hand deck's 51.1 and 72.6 fF for
+40 um (doc/driver.md, section 1). The MIM gives 2.000 fF/um2 and 0.151 fF/um of perimeter,
+the resistor 2582 Ohm a square and -119 Ohm an end. The negative end is the kit's
+shortened effective length, not a contact. The resistor's value does not move with
+temperature in ngspice: the kit's model is an expression in the voltage, which ngspice
+evaluates without the model's temperature coefficients. signoff's runs see the same.
+
+## Equations
+
+lissomdrive/equations.tcl holds one proc an equation, its unit in its name; each has a
+tcltest against numbers worked in the test (tests/tcl/equations.test).
+
+| quantity | proc | equation | note |
+|---|---|---|---|
+| high-pass corner | corner_frequency_hz | f_c = 1 / (2 pi R1 C1) | |
+| C1, R1 | mim_capacitance_f, resistor_ohm | C = a W L + p 2 (W + L); R = n (R_sq L / W + 2 R_end) | fits of the device data |
+| coupling ratio, tau | coupling_ratio, time_constant_s | k = C1 / (C1 + C_g,eff + C_p); tau = R1 (C1 + C_g,eff + C_p) | C_g,eff from the gate charge over the settled swing, Miller included |
+| droop | droop_ratio, decay_ratio | d = 1 - a, a = exp(-T_half / tau) | |
+| settled PMOS drive | vsg_on_v | V_sg,on = (VHV - V_R1) + k V5 / (1 + a) | pg's mean at the rail R1 returns to (DR-18) |
+| positive Vgs peak | vgs_pos_peak_v | k V5 / (1 + a) - (VHV - V_R1) | DR-14 |
+| first-edge stress | vsg_first_peak_v | (VHV - V_R1) + k_edge (V5 + clk5's undershoot) | |
+| power-up stress | vsg_powerup_v | k VHV (tau / t_r)(1 - exp(-t_r / tau)) | t_r = 10 us |
+| NMOS stress | vgs_nmos_peak_v | V5 + clk5's overshoot | |
+| duty | duty_pct | 50 % + (t_pHL - t_pLH) / T | |
+| current | supply_current_a | f_US times the charge VHV gives in one cycle | includes the crowbar |
+| DC crowbar | crowbar_dc_a | OUT where I_p(V_sg, VHV - OUT) = I_n(V_gs, OUT) | DR-18 |
+| edge step | edge_vsg_v | pg's charge conserved across an edge: (C1 + C_p)(x - x0) + C1 dclk5 - W dQ_g = 0 | from the gate-charge table |
+| settled pg | pg_cycle | the edge steps and the decay over each half, to a periodic cycle | unequal halves allowed |
+| swing, rise, fall | out_cycle, half_period | C_out dOUT/dt = I_p(V_sg(t), VHV - OUT) - I_n(clk5(t), OUT) | tcllib's Runge-Kutta step (DR-17) |
+
+The closed forms are the plan's. For the figures that `predict` reports, the tool solves
+the same physics with the tables, because the closed forms leave out clk5's finite edge
+and the timing of the Miller charge. Take the falling edge of clk5 at tt, 27 degC as an
+example. pg's charge balance across the edge, with OUT still low, moves V_sg from -1.79 V
+to 2.38 V, a step of 0.83 times clk5's 5 V. As OUT rises, the PMOS's gate-to-drain charge
+pulls pg back up, and V_sg settles at 2.08 V (k 0.774). The tool integrates OUT through
+that, with V_sg following clk5's ramp and the Miller charge as OUT moves, all decaying
+towards V_R1 with tau; since the two overlap, V_sg peaks at 2.36 V. Both halves are
+integrated until OUT's levels repeat. The closed forms stay in the output as checks
+(`vsg_on_eq_v` 2.06 V against the integrated 2.08 V, `first_vsg_eq_v` 4.22 V against
+4.17 V).
+
+Inputs that the tool takes from elsewhere, and their limits:
+- Wiring capacitance of ld_driver (pg 14.3 fF to clk5, 9.3 fF to ground and 2.1 fF to OUT,
+  OUT 14.5 fF, clk5 13.6 fF) comes from Magic's extraction of today's layout, in
+  lissomdrive/predict.tcl. Other sizes will draw other wiring.
+- The tables hold L = 0.5 um fingers of 10 um (PMOS) and 4 um (NMOS); other widths are
+  scaled per um, and another length stops the tool.
+- ld_ls5's delays come from its schematic. Its extracted wiring (34 fF) is not in them.
+
+## The reference
+
+`lissomdrive reference` (run R1) takes the tables at tt, 27 degC, draws 400 fF as a
+13.992 um square cap_mim_m3_1 and 800 kOhm as 109.06 um of res_xhigh_po_0p35 returning to
+VHV, and runs an AC analysis of the two.
+
+| f_c | value |
+|---|---|
+| by the equation | 497.4 kHz |
+| by ngspice AC of the kit devices | 495.4 kHz |
+| ratio | 0.996 (limit 5 %) |
+
+The 0.4 % that remains is the resistor's own capacitance to its substrate, which the kit's
+model puts at its ends: the same deck with an ideal 800 kOhm in place of the kit resistor
+gives 497.4 kHz and a passband gain of 1.000, against 0.996 with it.
+
+## Today's sizes, predicted
+
+`lissomdrive predict` (run P1), design/sizes.tcl at f_US 12 MHz, VHV 10 V, V5 5 V, 1 pF:
+
+| row | worst | at | limit |
+|---|---|---|---|
+| driver_swing | 10.00 V | every point alike | at least 9.5 V |
+| driver_rise | 3.06 ns | sf, 85 degC | at most 5 ns |
+| driver_fall | 1.79 ns | ss, 85 degC | at most 5 ns |
+| driver_duty | 48.56 % | ss, -20 degC | 46 to 54 % |
+| driver_current | 125.1 uA | sf, 85 degC | at most 250 uA |
+| driver_stress | 5.068 V | fs, -20 degC | at most 5.25 V |
+| driver_stress_powerup | 5.068 V | fs, -20 degC | at most 5.25 V |
+
+The stress the specification does not list peaks at 12.05 V gate to drain and 2.26 V of
+positive Vgs (both ff, -20 degC), and 8.24 V across C1 (ss, 85 degC). tau_max is 0.411 us
+at ff, -20 degC. The driver's benches still use 0.45 us until the tool writes tau_max into
+design/sizes.tcl (tests/misses.md).
+
+## Planted faults, predicted
+
+`lissomdrive predict --fault NAME` (runs P2 to P4) plants each fault as the layout would
+draw it: c1_quarter halves both sides of C1 (a quarter of its area), pmos_half_width halves
+the PMOS's fingers, r1_to_5v returns R1 to V5.
+
+| fault | predicted to fail | predicted to pass |
+|---|---|---|
+| c1_quarter | rise 10.7 ns (ss, -20 degC) | swing 9.83 V (ss, -20 degC), fall, duty, current, stress |
+| pmos_half_width | rise 5.10 ns (sf, 85 degC), 2 % past the limit | swing, fall, duty, current, stress |
+| r1_to_5v | swing 3.29 V, rise and fall 41.67 ns (the half period), duty 100 %, current 3147 uA, stress 9.11 V | no row |
+
+So the fault entry c1_quarter_swing is predicted not to be caught, as DR-4 feared: with C1
+at a quarter, k falls to 0.47, yet the PMOS still reaches 9.83 V within the half period at
+the weakest point. pmos_half_width_rise is predicted to be caught only at sf, 85 degC, by
+0.1 ns. The fault runs will confirm or refute both; the design is not changed to catch
+either. For r1_to_5v at tt, 27 degC the tool gives a swing of 3.93 V and 2816 uA; the
+second review's case 1 run (R1 tied to V5 on the schematic) gave 4.00 V and 2802 uA.
+
+## Prediction beside extraction
+
+`lissomdrive compare` reads signoff's report.json, its spec/values.csv for the rows, and each
+bench's run.log for the figures no row holds (k, the drive, the stress of each device, the
+delays). Duty, swing and the NMOS stress are compared as departures with their sign, the
+rest relatively. The tolerances are the plan's 10 %, 0.5 points for duty and 0.1 V for
+swing; `make test` runs it with `--strict`, which fails CI when swing, rise, fall, duty,
+current, k or the PMOS's first-cycle stress is outside its tolerance at tt, 27 degC.
+
+<!-- generated by lissomdrive compare: begin -->
+<!-- generated by lissomdrive compare: end -->
+
+Where the two part, and why:
+
+- VHV - swing is about -0.055 V at every point. OUT overshoots each rail by about 28 mV in
+  the bench, as the gates' edges couple through the devices' gate-to-drain charge. The
+  tool's OUT equation has no such term, so its swing is 10.00 V. This is inside 0.1 V.
+- ld_ls5's delays are 12 to 33 % longer in extraction, so CLK to OUT rising is 10 to 16 %
+  longer. The tool's transient is ld_ls5's schematic into a lumped load, and the extracted
+  cell carries 34 fF of its own wiring on x1, a and b. The same term makes the predicted
+  duty 0.16 to 0.36 points high, inside 0.5.
+- The VHV ramp's stress is 8 % above the equation. The plan's equation lags pg behind VHV
+  by k tau, which is R1 times the part of pg's charge that C1 holds. pg's wiring to ground
+  (9.3 fF) and the off PMOS's gate-to-drain charge (OUT held low) do not follow VHV either,
+  and add about 8 %, by these numbers; that term is not in the equation yet.
+- The PMOS's first-cycle stress and its positive Vgs are 3 to 4 % below the prediction at
+  every point. We have not traced this further; it is inside 10 %.
+
+The worst points of rise (sf, 85 degC), fall (ss, 85 degC) and duty (ss, -20 degC) are the
+ones signoff finds. Swing has no worst point to find in the tool, which gives 10.00 V at
+every point, and the extracted swing spans only 12 mV. Current varies by 0.2 % over the 15
+points in both, and stress is the NMOS's V5 plus overshoot, 5.05 to 5.07 V, so their worst
+points are a matter of millivolts and microamps.
+
+## Calibration
+
+design/calibration.tcl, written by `make compare`, holds the extracted-over-predicted
+factor of each figure at tt, 27 degC (an offset for the departures). The search of the
+next step multiplies its predictions by these; this step does not use them.
