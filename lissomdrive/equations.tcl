@@ -128,6 +128,16 @@ proc ::lissomdrive::equations::vgs_nmos_peak_v {v5_v overshoot_v} {
     return [expr {$v5_v + $overshoot_v}]
 }
 
+# A stress row's figure: the greatest |Vgs| of the figures given, of either device.
+proc ::lissomdrive::equations::stress_peak_v {args} {
+    set peak ""
+    foreach value $args {
+        if {$peak eq "" || abs($value) > $peak} { set peak [expr {abs($value)}] }
+    }
+    if {$peak eq ""} { ::lissomdrive::fail "no stress figure to take the peak of" }
+    return $peak
+}
+
 # D = 50 % + (t_pHL - t_pLH) / T
 proc ::lissomdrive::equations::duty_pct {t_phl_s t_plh_s period_s} {
     return [expr {50.0 + 100.0 * ($t_phl_s - $t_plh_s) / $period_s}]

@@ -162,7 +162,7 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
     set first [first_edge_vsg_v $table $w $voff $first_x1 $v5 $vhv $tau $cout \
         [expr {$ls(fall_time_s) / 0.8}] $first_x2 20e-9]
 
-    set pmos_peak [tcl::mathfunc::max $first [dict get $out vsg_max] [expr {-[dict get $out vsg_min]}]]
+    set pmos_peak [stress_peak_v $first [dict get $out vsg_max] [dict get $out vsg_min]]
     set nmos_peak [vgs_nmos_peak_v $v5 $ls(overshoot_v)]
     set powerup [vsg_powerup_v $k $vhv $tau $ramp_s]
     set a [decay_ratio $low $tau]
@@ -172,11 +172,11 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
         fall_ns [expr {1e9 * [dict get $out fall_s]}] \
         duty_pct [expr {100.0 * [dict get $out high_fraction]}] \
         ihv_avg_ua [expr {1e6 * [supply_current_a [dict get $out charge_c] $fus]}] \
-        vgs_peak_v [expr {max($pmos_peak, $nmos_peak)}] \
+        vgs_peak_v [stress_peak_v $pmos_peak $nmos_peak] \
         vgs_pmos_peak_v $pmos_peak \
         vgs_nmos_peak_v $nmos_peak \
-        powerup_vgs_peak_v [tcl::mathfunc::max $nmos_peak $first $powerup] \
-        powerup_pmos_peak_v [expr {max($first, $powerup)}] \
+        powerup_vgs_peak_v [stress_peak_v $nmos_peak $first $powerup] \
+        powerup_pmos_peak_v [stress_peak_v $first $powerup] \
         vgs_vhv_up_v $powerup \
         vgd_peak_v [dict get $out pg_out_max] \
         vgs_pos_peak_v [expr {-[dict get $out vsg_min]}] \

@@ -73,6 +73,15 @@ test vgs_nmos_peak {V5 and 60 mV of overshoot} -body {
     near [vgs_nmos_peak_v 5 0.06] 5.06 1e-12
 } -result 1
 
+test stress_peak {the greatest magnitude, either device, in both orders} -body {
+    # the sign of a V_gs does not count, only its magnitude
+    list [stress_peak_v 4.17 5.06] [stress_peak_v 5.06 4.17] [stress_peak_v -2.3 2.2] [stress_peak_v 2.2 -2.3]
+} -result {5.06 5.06 2.3 2.3}
+
+test stress_peak_empty {no figure} -body {
+    tool_error { stress_peak_v }
+} -result {no stress figure to take the peak of}
+
 test duty {OUT late by 2.24 ns rising and 1.14 ns falling at 12 MHz} -body {
     # 50 + 100 (1.14 - 2.24) / 83.333 = 48.68 %
     near [duty_pct 1.14e-9 2.24e-9 83.3333e-9] 48.68 1e-5
