@@ -77,13 +77,37 @@ proc ::lissomdrive::cli::options {name arguments spec extra} {
         {j.arg 1 "ngspice runs at once"}
     }
     set usage "$name $extra\[options\]"
-    set parsed [::cmdline::getoptions arguments [concat $common $spec] $usage]
+    set spec [concat $common $spec]
+    check_options $arguments $spec
+    set parsed [::cmdline::getoptions arguments $spec $usage]
     dict set parsed arguments $arguments
     set jobs [dict get $parsed j]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         ::lissomdrive::fail "-j '$jobs' is not a positive whole number"
     }
     return $parsed
+}
+
+# Names an unknown option, or one without its value, before cmdline answers either with
+# the whole usage.
+proc ::lissomdrive::cli::check_options {arguments spec} {
+    set takes {}
+    foreach option $spec {
+        set name [lindex $option 0]
+        dict set takes [regsub {\.arg$} $name ""] [string match *.arg $name]
+    }
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set argument [lindex $arguments $i]
+        if {$argument eq "--"} { return }
+        if {![string match -* $argument]} { continue }
+        set name [string trimleft $argument -]
+        if {$name in {help ?}} { return }
+        if {![dict exists $takes $name]} { ::lissomdrive::fail "unknown option '$argument'" }
+        if {[dict get $takes $name]} {
+            if {$i + 1 >= [llength $arguments]} { ::lissomdrive::fail "option '$argument' needs a value" }
+            incr i
+        }
+    }
 }
 
 proc ::lissomdrive::cli::path {relative} {

@@ -79,15 +79,10 @@ proc ::lissomdrive::devices::header {kit corner} {
     return [join $lines "\n"]
 }
 
-proc ::lissomdrive::devices::checksum {paths} {
+proc ::lissomdrive::devices::checksum {paths {text ""}} {
     set sums [exec sha256sum {*}$paths]
-    set text [join [lmap line [split $sums "\n"] {lindex $line 0}] " "]
-    set channel [file tempfile temporary]
-    puts -nonewline $channel $text
-    close $channel
-    set sum [lindex [exec sha256sum $temporary] 0]
-    file delete $temporary
-    return $sum
+    append text [join [lmap line [split $sums "\n"] {lindex $line 0}] " "]
+    return [lindex [exec sha256sum << $text] 0]
 }
 
 # ---- decks ----
@@ -274,24 +269,33 @@ proc ::lissomdrive::devices::run_decks {decks jobs} {
     if {$failed ne ""} { ::lissomdrive::fail $failed }
 }
 
+# The fileevent handler of one run. An error here would go to the background and leave
+# run_decks waiting for ever, so every path ends by lowering 'running'.
 proc ::lissomdrive::devices::drain {channel log deck} {
     variable running
     variable failed
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} { return }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    close $log
     set logfile [file rootname $deck].log
-    if {$status && $failed eq ""} {
-        set failed "ngspice failed on $deck (log $logfile)"
-    } elseif {$failed eq ""} {
-        set text [read_file $logfile]
-        if {[regexp -line -nocase {^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*)$} $text -> line]} {
-            set failed "ngspice failed on $deck: [string trim $line] (log $logfile)"
+    try {
+        puts -nonewline $log [read $channel]
+        if {![eof $channel]} { return }
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel}]
+        close $log
+        if {$status && $failed eq ""} {
+            set failed "ngspice failed on $deck (log $logfile)"
+        } elseif {$failed eq ""} {
+            set text [read_file $logfile]
+            if {[regexp -line -nocase {^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*)$} $text -> line]} {
+                set failed "ngspice failed on $deck: [string trim $line] (log $logfile)"
+            }
         }
+        incr running -1
+    } on error {message} {
+        catch {close $channel}
+        catch {close $log}
+        if {$failed eq ""} { set failed "reading ngspice's output of $deck failed: $message" }
+        incr running -1
     }
-    incr running -1
 }
 
 proc ::lissomdrive::devices::read_file {path} {
@@ -504,11 +508,13 @@ proc ::lissomdrive::devices::table_path {folder corner} {
     return [file join $folder "[dict get $corner name]_[dict get $corner temp].tcl"]
 }
 
-# The key of one point's table: its models, ld_ls5's sizes and netlist, and this file.
+# The key of one point's table: its models, ld_ls5's sizes and netlist, and this file. The
+# netlist's comment lines hold the checkout's path, so they are left out.
 proc ::lissomdrive::devices::key {kit corner ls5 netlist} {
     variable generator
-    set files [concat [model_files $kit $corner] [list $netlist $generator]]
-    return [list models [checksum $files] ls5 $ls5 corner $corner]
+    set lines [lsearch -all -inline -not -regexp [split [read_file $netlist] "\n"] {^\s*\*}]
+    set files [concat [model_files $kit $corner] [list $generator]]
+    return [list models [checksum $files [join $lines "\n"]] ls5 $ls5 corner $corner]
 }
 
 proc ::lissomdrive::devices::write_atomic {path text} {
@@ -568,12 +574,14 @@ proc ::lissomdrive::devices::tables {kit points ls5 netlist folder jobs {force 0
     }
     if {![llength $build]} { return $tables }
 
-    # decks, four a point, each point in a run folder of its own
+    # decks, four a point, in a run folder of this process's own, so that two runs on one
+    # tables folder never touch each other's decks
+    set runs [file join $folder run [pid]]
+    file delete -force $runs
     set decks {}
     foreach item $build {
         lassign $item corner key path
-        set run [file join $folder run [file rootname [file tail $path]]]
-        file delete -force $run
+        set run [file join $runs [file rootname [file tail $path]]]
         file mkdir $run
         set header [header $kit $corner]
         set v5 [dict get $corner params v5]
@@ -588,10 +596,11 @@ proc ::lissomdrive::devices::tables {kit points ls5 netlist folder jobs {force 0
 
     foreach item $build {
         lassign $item corner key path
-        set run [file join $folder run [file rootname [file tail $path]]]
+        set run [file join $runs [file rootname [file tail $path]]]
         set table [build_table $run $corner $key [dict get $corner params v5]]
         write_atomic $path $table
         dict set tables [file rootname [file tail $path]] $table
     }
+    file delete -force $runs
     return $tables
 }

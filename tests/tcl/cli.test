@@ -140,6 +140,10 @@ proc case_unknown_option {root} {
     return [input_case $root unknown_option {--vhv 10 --bogus}]
 }
 
+proc case_missing_value {root} {
+    return [input_case $root missing_value {--fus 12e6 --vhv}]
+}
+
 # A PATH of links to the commands that the tool and scripts/netlist.sh call, without
 # ngspice, and no tables, so they must be built.
 proc case_no_ngspice {root} {
@@ -237,6 +241,7 @@ set expected {
     v5_past_limit          "V5 5.51 is outside the devices' range"
     unknown_kit            "unknown kit 'nokit'"
     unknown_option         "unknown option '--bogus'"
+    missing_value          "option '--vhv' needs a value"
     no_ngspice             "ngspice is not on PATH"
     missing_model          "model file */continuous/models_fet.spice is missing"
     ngspice_fails          "ngspice failed on"
@@ -306,6 +311,10 @@ test cli_unknown_kit {predict --kit nokit} -body {
 
 test cli_unknown_option {predict --vhv 10 --bogus} -body {
     check unknown_option $repository
+} -result {}
+
+test cli_missing_value {predict --vhv with no value} -body {
+    check missing_value $repository
 } -result {}
 
 # ---- 4 to 7: ngspice and the models ----

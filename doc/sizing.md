@@ -24,8 +24,9 @@ corners and the rows' limits), `--sizes` (design/sizes.tcl) and `--tables` (buil
 
 ## Device data
 
-`lissomdrive devices` writes four small decks a point into build/devices/run/POINT/ and
-turns their output into one table a point. The kit's model files are composed as signoff
+`lissomdrive devices` writes four small decks a point into build/devices/run/PID/POINT/,
+a folder of its own process, and turns their output into one table a point; the run folder
+goes once the tables are written, and stays with its logs when a run fails. The kit's model files are composed as signoff
 composes them for that corner (process, and the low or high R and C of ss and ff).
 
 | figure | how | in the table |

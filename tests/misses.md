@@ -5,7 +5,6 @@ named in the table is run by tests/run.sh and reported as a miss; it does not fa
 
 | case | what it shows | why it is not mended yet |
 |---|---|---|
-| cli_unknown_option | `predict --vhv 10 --bogus` (tests/tcl/cli.test) names the first argument that begins with a dash as the unknown option, not --bogus, and prints the whole usage after it on stderr, although lissomdrive/cli.tcl opens by saying every failure the user can cause is one line. `predict --vhv` with no value is reported as an unknown option too | the test was written without changing the tool. The mend is in ::lissomdrive::cli::options, which would read the options with ::cmdline::getopt (its message names the option and says when a value is missing) and print the usage only for --help |
 
 Weaknesses found by reasoning, with no failing case written yet:
 
@@ -19,6 +18,4 @@ Weaknesses found by reasoning, with no failing case written yet:
 | the device tables hold ld_ls5 at the corners' V5 of 5 V | `predict --v5 4.5` takes ld_ls5's delays and overshoot at 5 V | characterise ld_ls5 at the V5 asked for, and key the tables by it |
 | the power-up equation lags pg by k tau alone | the VHV ramp's stress reads 8 % low against extraction, since pg's wiring to ground and the off PMOS's gate-to-drain charge do not follow VHV | add those charges to the ramp's lag |
 | the tool's OUT has no gate-to-drain feedthrough | it predicts a swing of 10.00 V everywhere, against 10.05 to 10.06 V extracted; a design whose swing is set by the edges' feedthrough would be misjudged | add the NMOS's and PMOS's gate-to-drain charge to OUT's equation |
-| an error inside ::lissomdrive::devices::drain, the fileevent handler of an ngspice run (seen once while a second run rebuilt the same tables folder, when a deck's log was gone as drain read it) | the error goes to the background, `running` is never lowered, and the tool waits in vwait with no message and no end. A case would need a time limit, so none is written | catch the error in drain, keep its message in `failed`, and lower `running` on every path |
-| two runs that build tables in one folder share its run/POINT/ folders | each deletes the other's decks and logs, so a `predict` during a `devices` rebuild (or two at once) stops or hangs | a lock in the tables folder, or run folders named by the process |
 
