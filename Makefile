@@ -28,8 +28,10 @@ build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh
 	bash scripts/layout.sh $*
 build/ld_driver.gds: build/ld_hv_inverter.gds build/ld_rc_shifter.gds build/ld_ls5.gds
 
+# the commit beside the report, so that `lissomdrive compare` can name the run
 run: all
 	signoff run signoff/channel.toml
+	git describe --always --dirty --abbrev=7 > build/signoff/channel/commit.txt
 
 unit: build/ld_ls5.spice
 	bash tests/run.sh
@@ -40,6 +42,7 @@ unit: build/ld_ls5.spice
 # compare writes into build/compare/ here; `make compare` writes the committed copies.
 test: unit all check-shooting
 	signoff run signoff/channel.toml
+	git describe --always --dirty --abbrev=7 > build/signoff/channel/commit.txt
 	$(LISSOMDRIVE) reference -j $(JOBS)
 	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
 	    --calibration build/compare/calibration.tcl

@@ -347,15 +347,18 @@ proc ::lissomdrive::cli::compare {arguments} {
     }
 }
 
-# Names the run: the report's path and verdict, and the commit of the work tree.
+# Names the run: the report's path and verdict, and the commit that `make run` or
+# `make test` wrote beside it.
 proc ::lissomdrive::cli::source_text {path report} {
     set root $::lissomdrive::root
-    set commit "no commit"
-    if {![catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} hash]} {
-        set commit "commit $hash"
-        if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes]
-                && $changes ne ""} {
-            append commit " with uncommitted changes"
+    set commit "an unrecorded commit"
+    set file [file join [file dirname $path] commit.txt]
+    if {[file readable $file]} {
+        set channel [open $file]
+        set text [string trim [read $channel]]
+        close $channel
+        if {[regexp {^[0-9a-f]{7,40}(-dirty)?$} $text]} {
+            set commit "commit [string map {-dirty { with uncommitted changes}} $text]"
         }
     }
     set relative [string map [list $root/ ""] $path]

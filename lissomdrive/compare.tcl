@@ -250,11 +250,14 @@ proc ::lissomdrive::compare::markdown {comparison worst source} {
     variable kinds
     variable nominal
     set lines [list "The tables below are written by `lissomdrive compare` from $source;" \
-        "edit the generator, not the tables." ""]
+        "edit the generator, not the tables. Apart is the extracted figure over the predicted" \
+        "one, less 1, or for a departure the extracted one minus the predicted one." "" \
+        "At tt, 27 degC:" ""]
     lappend lines "| figure | predicted | extracted | apart | tolerance | within |" "|---|---|---|---|---|---|"
     foreach {kind name source_key mode tolerance words} $kinds {
         set entry [dict get $comparison $kind $nominal]
-        lappend lines [format "| %s | %.4g | %.4g | %s | %s | %s |" $words \
+        set shown [expr {$mode eq "relative" ? "%.4g" : "%+.3f"}]
+        lappend lines [format "| %s | $shown | $shown | %s | %s | %s |" $words \
             [dict get $entry predicted] [dict get $entry extracted] \
             [show_apart $mode [dict get $entry apart]] [show_tolerance $mode $tolerance] \
             [expr {[dict get $entry within] ? "yes" : "no"}]]

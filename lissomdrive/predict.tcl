@@ -6,7 +6,7 @@ namespace eval ::lissomdrive::predict {
     namespace path ::lissomdrive::equations
 
     # Wiring capacitance of ld_driver (F), from Magic's extraction of the layout of
-    # design/sizes.tcl (signoff run at commit d73affd, build/signoff/channel/netlists/ld_driver.spice).
+    # design/sizes.tcl (signoff run at commit 645d549, build/signoff/channel/netlists/ld_driver.spice).
     # These are estimates for other sizes until the search fits them to what Magic draws.
     variable wiring {
         pg_clk5 14.3e-15
