@@ -28,10 +28,12 @@ build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh
 	bash scripts/layout.sh $*
 build/ld_driver.gds: build/ld_hv_inverter.gds build/ld_rc_shifter.gds build/ld_ls5.gds
 
-# the commit beside the report, so that `lissomdrive compare` can name the run
+# The commit goes beside the report, so that `lissomdrive compare` can name the run. It is
+# read before the run, since signoff empties its folder first.
 run: all
+	git describe --always --dirty --abbrev=7 > build/commit.txt
 	signoff run signoff/channel.toml
-	git describe --always --dirty --abbrev=7 > build/signoff/channel/commit.txt
+	mv build/commit.txt build/signoff/channel/commit.txt
 
 unit: build/ld_ls5.spice
 	bash tests/run.sh
@@ -41,8 +43,9 @@ unit: build/ld_ls5.spice
 # tool's reference and its comparison with the sign-off's figures, then the open list.
 # compare writes into build/compare/ here; `make compare` writes the committed copies.
 test: unit all check-shooting
+	git describe --always --dirty --abbrev=7 > build/commit.txt
 	signoff run signoff/channel.toml
-	git describe --always --dirty --abbrev=7 > build/signoff/channel/commit.txt
+	mv build/commit.txt build/signoff/channel/commit.txt
 	$(LISSOMDRIVE) reference -j $(JOBS)
 	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
 	    --calibration build/compare/calibration.tcl

@@ -18,3 +18,20 @@ Each time includes signoff's own work for that run (copying the extracted netlis
 models header); runs 1-3 are one point each of the 15 that each row runs.
 Not measured: `.ci/run` on a 2-core machine; by runs 6 and 7 it should take about 6
 minutes there.
+
+## The sizing tool
+
+These runs are named in doc/sizing.md. Each is `bin/lissomdrive` at commit c063b35, whose
+tool code the later commits of this step change only in compare's wording; wall-clock
+times from `/usr/bin/time` with nothing else running.
+
+| run | command | cores | time | what it gave |
+|---|---|---|---|---|
+| D1 | `devices -j 8` into an empty tables folder (15 points, 60 ngspice runs) | 8 | 35.6 s | the device tables |
+| D2 | the same with `-j 2` | 2 | 73.4 s | |
+| R1 | `reference`, tt at 27 degC's table already built | 1 | 0.3 s | 497.4 kHz by the equation, 495.4 kHz by AC |
+| P1 | `predict`, tables built | 1 | 8.0 s | the driver rows at 15 points |
+| P2 | `predict --fault c1_quarter` | 1 | 8.5 s | |
+| P3 | `predict --fault pmos_half_width` | 1 | 7.7 s | |
+| P4 | `predict --fault r1_to_5v`; OUT's levels take many damped rounds at each point | 1 | 78.1 s | |
+| T1 | `tclsh tests/tcl/all.tcl`, tables built (118 tcltests; predict.test builds tt at 27 degC three times) | 8 | 50.0 s | |
