@@ -361,6 +361,6 @@ proc ::lissomdrive::cli::source_text {path report} {
             set commit "commit [string map {-dirty { with uncommitted changes}} $text]"
         }
     }
-    set relative [string map [list $root/ ""] $path]
+    set relative [regsub {^.*/(build/)} $path {\1}]
     return "the signoff run at $commit ($relative, verdict [dict get $report verdict])"
 }

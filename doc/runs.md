@@ -13,11 +13,14 @@ extracted channel; the whole `signoff run` inside CI's 60 minutes on 2 cores.
 | 5 | whole `signoff run signoff/channel.toml` (drc, lvs, pex, lef of 4 cells; 45 bench runs) | 18585d1 | 8 | 91 s |
 | 6 | the same with `-j 2` | 18585d1 | 2 | 270 s |
 | 7 | `.ci/run` on a clean clone with an empty HOME (run E of doc/driver.md): tests, build, check-shooting, whole signoff run | e08fae4 | 8 | 150 s |
+| 8 | `.ci/run` on a clean clone with an empty HOME: as run 7, plus the tool's tcltests (building the tt at 27 degC table), `lissomdrive reference` and `lissomdrive compare --strict` (building the other 14 tables) | 9dad889 | 8 | 6 min 45 s |
 
 Each time includes signoff's own work for that run (copying the extracted netlist and the
 models header); runs 1-3 are one point each of the 15 that each row runs.
-Not measured: `.ci/run` on a 2-core machine; by runs 6 and 7 it should take about 6
-minutes there.
+Not measured: `.ci/run` on a 2-core machine. By runs 6 to 8 and D2 it should take about
+12 minutes there: run 8's 6 min 45 s on 8 cores holds about 3 minutes of signoff (run 5
+took 91 s of it on 8 cores and run 6 270 s on 2) and the tables' build (run D1 35.6 s, run
+D2 73.4 s).
 
 ## The sizing tool
 
@@ -35,3 +38,4 @@ times from `/usr/bin/time` with nothing else running.
 | P3 | `predict --fault pmos_half_width` | 1 | 7.7 s | |
 | P4 | `predict --fault r1_to_5v`; OUT's levels take many damped rounds at each point | 1 | 78.1 s | |
 | T1 | `tclsh tests/tcl/all.tcl`, tables built (118 tcltests; predict.test builds tt at 27 degC three times) | 8 | 50.0 s | |
+| C1 | `compare` of run 8's report (commit 9dad889), tables built | 1 | 9.5 s | the generated part of doc/sizing.md, design/calibration.tcl |

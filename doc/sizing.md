@@ -1,11 +1,11 @@
 # lissomdrive: the sizing tool
 
 The tool predicts every row of the driver from the kit's own device data, so that we can
-size the channel from f_US, VHV, V5 and C_load instead of by hand. This page describes what
-it measures, the equations it solves, the reference check, its predictions for today's
-sizes and for the planted faults, and how those predictions sit beside signoff's extracted
-figures. The sizes themselves are still the first cut of doc/driver.md; the search that
-will choose them is the next step.
+size the channel from f_US, VHV, V5 and C_load with every equation in code. This page
+describes what it measures, the equations it solves, the reference check, its predictions
+for today's sizes and for the planted faults, and how those predictions sit beside
+signoff's extracted figures. The sizes themselves are still the first cut of
+doc/driver.md, and the search that will choose them is the next step.
 
 Runs named here are listed in doc/runs.md with their commit.
 
@@ -25,8 +25,8 @@ corners and the rows' limits), `--sizes` (design/sizes.tcl) and `--tables` (buil
 ## Device data
 
 `lissomdrive devices` writes four small decks a point into build/devices/run/PID/POINT/,
-a folder of its own process, and turns their output into one table a point; the run folder
-goes once the tables are written, and stays with its logs when a run fails. The kit's model files are composed as signoff
+a folder of its own process, and turns their output into one table a point. The run
+folder goes once the tables are written, and stays with its logs when a run fails. The kit's model files are composed as signoff
 composes them for that corner (process, and the low or high R and C of ss and ff).
 
 | figure | how | in the table |
@@ -39,7 +39,7 @@ composes them for that corner (process, and the low or high R and C of ss and ff
 | ld_ls5 | a transient of its schematic netlist (build/ld_ls5.spice) into 25 to 400 fF, IN at the corner's VDD | rise and fall delays, clk5's 10-90 % times, overshoot above V5 and undershoot below 0, over the load |
 
 A table is keyed by the checksum of the model files, ld_ls5's sizes and netlist, and the
-generator itself; a table that is missing, garbled or keyed otherwise is rebuilt, through
+generator itself. A table that is missing, garbled or keyed otherwise is rebuilt, through
 a temporary file and a rename. An ngspice run that fails, a log line that does not parse
 or a figure that is missing stops the tool.
 
@@ -54,8 +54,8 @@ evaluates without the model's temperature coefficients. signoff's runs see the s
 
 ## Equations
 
-lissomdrive/equations.tcl holds one proc an equation, its unit in its name; each has a
-tcltest against numbers worked in the test (tests/tcl/equations.test).
+lissomdrive/equations.tcl holds one proc an equation, with its unit in its name. Each has
+a tcltest against numbers worked in the test (tests/tcl/equations.test).
 
 | quantity | proc | equation | note |
 |---|---|---|---|
@@ -82,7 +82,7 @@ example. pg's charge balance across the edge, with OUT still low, moves V_sg fro
 to 2.38 V, a step of 0.83 times clk5's 5 V. As OUT rises, the PMOS's gate-to-drain charge
 pulls pg back up, and V_sg settles at 2.08 V (k 0.774). The tool integrates OUT through
 that, with V_sg following clk5's ramp and the Miller charge as OUT moves, all decaying
-towards V_R1 with tau; since the two overlap, V_sg peaks at 2.36 V. Both halves are
+towards V_R1 with tau. Since the two overlap, V_sg peaks at 2.36 V. Both halves are
 integrated until OUT's levels repeat. The closed forms stay in the output as checks
 (`vsg_on_eq_v` 2.06 V against the integrated 2.08 V, `first_vsg_eq_v` 4.22 V against
 4.17 V).
@@ -91,7 +91,7 @@ Inputs that the tool takes from elsewhere, and their limits:
 - Wiring capacitance of ld_driver (pg 14.3 fF to clk5, 9.3 fF to ground and 2.1 fF to OUT,
   OUT 14.5 fF, clk5 13.6 fF) comes from Magic's extraction of today's layout, in
   lissomdrive/predict.tcl. Other sizes will draw other wiring.
-- The tables hold L = 0.5 um fingers of 10 um (PMOS) and 4 um (NMOS); other widths are
+- The tables hold L = 0.5 um fingers of 10 um (PMOS) and 4 um (NMOS). Other widths are
   scaled per um, and another length stops the tool.
 - ld_ls5's delays come from its schematic. Its extracted wiring (34 fF) is not in them.
 
@@ -145,9 +145,10 @@ the PMOS's fingers, r1_to_5v returns R1 to V5.
 So the fault entry c1_quarter_swing is predicted not to be caught, as DR-4 feared: with C1
 at a quarter, k falls to 0.47, yet the PMOS still reaches 9.83 V within the half period at
 the weakest point. pmos_half_width_rise is predicted to be caught only at sf, 85 degC, by
-0.1 ns. The fault runs will confirm or refute both; the design is not changed to catch
-either. For r1_to_5v at tt, 27 degC the tool gives a swing of 3.93 V and 2816 uA; the
-second review's case 1 run (R1 tied to V5 on the schematic) gave 4.00 V and 2802 uA.
+0.1 ns. The fault runs will confirm or refute both, and the design is not changed to
+catch either. For r1_to_5v at tt, 27 degC the tool gives a swing of 3.93 V and 2816 uA,
+where the second review's case 1 run (R1 tied to V5 on the schematic) gave 4.00 V and
+2802 uA.
 
 ## Prediction beside extraction
 
@@ -155,10 +156,75 @@ second review's case 1 run (R1 tied to V5 on the schematic) gave 4.00 V and 2802
 bench's run.log for the figures no row holds (k, the drive, the stress of each device, the
 delays). Duty, swing and the NMOS stress are compared as departures with their sign, the
 rest relatively. The tolerances are the plan's 10 %, 0.5 points for duty and 0.1 V for
-swing; `make test` runs it with `--strict`, which fails CI when swing, rise, fall, duty,
+swing. `make test` runs it with `--strict`, which fails CI when swing, rise, fall, duty,
 current, k or the PMOS's first-cycle stress is outside its tolerance at tt, 27 degC.
 
 <!-- generated by lissomdrive compare: begin -->
+The tables below are written by `lissomdrive compare` from the signoff run at commit 9dad889 (build/signoff/channel/report.json, verdict OPEN);
+edit the generator, not the tables. Apart is the extracted figure over the predicted
+one, less 1, or for a departure the extracted one minus the predicted one.
+
+At tt, 27 degC:
+
+| figure | predicted | extracted | apart | tolerance | within |
+|---|---|---|---|---|---|
+| VHV - swing (V) | +0.000 | -0.056 | -0.056 | 0.1 | yes |
+| rise (ns) | 2.617 | 2.605 | -0.5% | 10% | yes |
+| fall (ns) | 1.541 | 1.513 | -1.8% | 10% | yes |
+| duty - 50 (points) | -1.085 | -1.305 | -0.220 | 0.5 | yes |
+| 10 V current (uA) | 124.9 | 125.9 | +0.7% | 10% | yes |
+| coupling ratio k | 0.774 | 0.7687 | -0.7% | 10% | yes |
+| settled PMOS drive (V) | 2.082 | 2.056 | -1.3% | 10% | yes |
+| PMOS stress, burst (V) | 4.168 | 4.026 | -3.4% | 10% | yes |
+| NMOS stress - V5 (V) | +0.061 | +0.060 | -0.001 | 0.05 | yes |
+| PMOS stress, powerup (V) | 4.168 | 4.032 | -3.3% | 10% | yes |
+| PMOS stress, VHV ramp (V) | 0.2507 | 0.2715 | +8.3% | 10% | yes |
+| stress row (V) | 5.061 | 5.06 | -0.0% | 10% | yes |
+| stress_powerup row (V) | 5.061 | 5.019 | -0.8% | 10% | yes |
+| PMOS gate to drain (V) | 12.01 | 12 | -0.1% | 10% | yes |
+| PMOS positive Vgs (V) | 2.249 | 2.163 | -3.9% | 10% | yes |
+| C1 voltage (V) | 8.166 | 8.182 | +0.2% | 10% | yes |
+| ld_ls5 rise delay (ns) | 0.4205 | 0.4835 | +15.0% | 10% | no |
+| ld_ls5 fall delay (ns) | 0.9287 | 1.19 | +28.1% | 10% | no |
+| CLK to OUT rising (ns) | 2.003 | 2.236 | +11.7% | 10% | no |
+| CLK to OUT falling (ns) | 1.084 | 1.144 | +5.5% | 10% | yes |
+
+Worst point of each row over the points of the run:
+
+| row | predicted worst | extracted worst | same point |
+|---|---|---|---|
+| driver_swing | 10 at sf_85 | 10.05 at sf_-20 | no |
+| driver_rise | 3.06 at sf_85 | 3.062 at sf_85 | yes |
+| driver_fall | 1.791 at ss_85 | 1.764 at ss_85 | yes |
+| driver_duty | 48.56 at ss_-20 | 48.21 at ss_-20 | yes |
+| driver_current | 125.1 at sf_85 | 126 at ff_85 | no |
+| driver_stress | 5.068 at fs_-20 | 5.068 at fs_27 | no |
+| driver_stress_powerup | 5.068 at fs_-20 | 5.036 at ff_-20 | no |
+
+How far apart at every point (relative, or in the figure's unit for departures):
+
+| figure | tt_-20 | tt_27 | tt_85 | ss_-20 | ss_27 | ss_85 | ff_-20 | ff_27 | ff_85 | sf_-20 | sf_27 | sf_85 | fs_-20 | fs_27 | fs_85 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| VHV - swing (V) | -0.058 | -0.056 | -0.052 | -0.055 | -0.054 | -0.053 | -0.055 | -0.054 | -0.052 | -0.049 | -0.051 | -0.053 | -0.061 | -0.055 | -0.056 |
+| rise (ns) | -0.8% | -0.5% | -0.2% | -1.5% | -1.1% | -0.6% | -0.5% | -0.3% | +0.1% | -0.6% | -0.2% | +0.1% | -1.0% | -0.7% | -0.3% |
+| fall (ns) | -2.0% | -1.8% | -1.6% | -2.0% | -1.7% | -1.5% | -2.2% | -1.9% | -1.7% | -2.2% | -1.9% | -1.7% | -2.0% | -1.7% | -1.5% |
+| duty - 50 (points) | -0.218 | -0.220 | -0.231 | -0.353 | -0.346 | -0.362 | -0.161 | -0.181 | -0.164 | -0.246 | -0.278 | -0.257 | -0.183 | -0.215 | -0.212 |
+| 10 V current (uA) | +0.7% | +0.7% | +0.7% | +0.6% | +0.7% | +0.7% | +0.8% | +0.8% | +0.8% | +0.7% | +0.7% | +0.7% | +0.7% | +0.8% | +0.8% |
+| coupling ratio k | -0.8% | -0.7% | -0.5% | +0.1% | +0.4% | +0.6% | -0.8% | -0.8% | -0.7% | -0.5% | -0.3% | +0.0% | -0.8% | -0.8% | -0.7% |
+| settled PMOS drive (V) | -1.4% | -1.3% | -1.1% | +0.0% | +0.5% | +0.9% | -1.4% | -1.4% | -1.4% | -1.0% | -0.7% | -0.3% | -1.4% | -1.3% | -1.3% |
+| PMOS stress, burst (V) | -3.3% | -3.4% | -3.5% | -3.4% | -3.4% | -3.5% | -3.3% | -3.4% | -3.5% | -3.3% | -3.4% | -3.5% | -3.3% | -3.4% | -3.6% |
+| NMOS stress - V5 (V) | -0.001 | -0.001 | -0.002 | +0.006 | +0.009 | +0.009 | -0.000 | +0.001 | +0.002 | -0.006 | -0.004 | +0.001 | -0.001 | +0.002 | +0.001 |
+| PMOS stress, powerup (V) | -0.7% | -3.3% | -3.1% | -0.5% | -3.3% | -1.5% | -3.2% | -3.2% | -3.4% | -2.3% | -0.6% | -3.3% | -3.1% | -3.2% | -3.0% |
+| PMOS stress, VHV ramp (V) | +8.3% | +8.3% | +8.3% | +9.2% | +9.2% | +9.2% | +7.6% | +7.6% | +7.6% | +8.3% | +8.3% | +8.3% | +8.3% | +8.3% | +8.3% |
+| stress row (V) | -0.0% | -0.0% | -0.0% | +0.1% | +0.2% | +0.2% | -0.0% | +0.0% | +0.0% | -0.1% | -0.1% | +0.0% | -0.0% | +0.0% | +0.0% |
+| stress_powerup row (V) | -1.0% | -0.8% | -0.6% | -0.7% | -1.0% | -0.5% | -0.5% | -0.5% | -0.5% | -0.6% | -0.7% | -0.9% | -1.3% | -0.6% | -0.8% |
+| PMOS gate to drain (V) | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% | -0.1% |
+| PMOS positive Vgs (V) | -3.8% | -3.9% | -3.9% | -4.1% | -4.2% | -4.2% | -3.5% | -3.6% | -3.6% | -3.8% | -3.9% | -4.0% | -3.7% | -3.8% | -3.9% |
+| C1 voltage (V) | +0.2% | +0.2% | +0.2% | +0.1% | +0.1% | +0.1% | +0.2% | +0.2% | +0.2% | +0.2% | +0.2% | +0.2% | +0.2% | +0.2% | +0.2% |
+| ld_ls5 rise delay (ns) | **+15.0%** | **+15.0%** | **+15.2%** | **+20.0%** | **+19.6%** | **+19.6%** | **+11.8%** | **+12.1%** | **+12.5%** | **+13.5%** | **+13.5%** | **+13.8%** | **+17.0%** | **+16.8%** | **+17.0%** |
+| ld_ls5 fall delay (ns) | **+28.1%** | **+28.1%** | **+28.2%** | **+33.2%** | **+32.9%** | **+32.6%** | **+25.6%** | **+25.8%** | **+25.9%** | **+29.1%** | **+29.0%** | **+28.8%** | **+27.5%** | **+27.5%** | **+27.7%** |
+| CLK to OUT rising (ns) | **+11.4%** | **+11.7%** | **+12.0%** | **+15.8%** | **+15.4%** | **+15.2%** | +9.5% | +9.9% | **+10.4%** | **+11.4%** | **+11.5%** | **+11.6%** | **+11.8%** | **+12.1%** | **+12.5%** |
+| CLK to OUT falling (ns) | +5.2% | +5.5% | +5.9% | +7.9% | +8.0% | +8.1% | +3.8% | +4.3% | +4.7% | +4.8% | +5.2% | +5.6% | +6.0% | +6.2% | +6.4% |
 <!-- generated by lissomdrive compare: end -->
 
 Where the two part, and why:
@@ -173,9 +239,9 @@ Where the two part, and why:
 - The VHV ramp's stress is 8 % above the equation. The plan's equation lags pg behind VHV
   by k tau, which is R1 times the part of pg's charge that C1 holds. pg's wiring to ground
   (9.3 fF) and the off PMOS's gate-to-drain charge (OUT held low) do not follow VHV either,
-  and add about 8 %, by these numbers; that term is not in the equation yet.
+  and add about 8 % by these numbers. That term is not in the equation yet.
 - The PMOS's first-cycle stress and its positive Vgs are 3 to 4 % below the prediction at
-  every point. We have not traced this further; it is inside 10 %.
+  every point. We have not traced this further, and it is inside 10 %.
 
 The worst points of rise (sf, 85 degC), fall (ss, 85 degC) and duty (ss, -20 degC) are the
 ones signoff finds. Swing has no worst point to find in the tool, which gives 10.00 V at
@@ -187,4 +253,4 @@ points are a matter of millivolts and microamps.
 
 design/calibration.tcl, written by `make compare`, holds the extracted-over-predicted
 factor of each figure at tt, 27 degC (an offset for the departures). The search of the
-next step multiplies its predictions by these; this step does not use them.
+next step multiplies its predictions by these. This step does not use them.
