@@ -59,6 +59,9 @@ proc ::lissomdrive::cli::main {argv} {
     } trap LISSOMDRIVE {message} {
         puts stderr "lissomdrive $command: $message"
         return 1
+    } trap {POSIX EPIPE} {} {
+        # the reader of stdout has gone (a pager or head), as with any command-line tool
+        return 1
     } on error {message options} {
         puts stderr "lissomdrive $command: internal error: [dict get $options -errorinfo]"
         return 2

@@ -481,7 +481,7 @@ proc ::lissomdrive::devices::passive_figures {log} {
     set area [expr {($sac * $spp - $spc * $sap) / $det}]
     set perimeter [expr {($saa * $spc - $sap * $sac) / $det}]
     return [dict create mim_area_f_per_um2 $area mim_perimeter_f_per_um $perimeter \
-        xhigh_sheet_ohm $sheet xhigh_end_ohm $end mim_points $figures]
+        xhigh_sheet_ohm $sheet xhigh_end_ohm $end figures $figures]
 }
 
 proc ::lissomdrive::devices::ls5_figures {log v5} {

@@ -26,8 +26,9 @@ corners and the rows' limits), `--sizes` (design/sizes.tcl) and `--tables` (buil
 
 `lissomdrive devices` writes four small decks a point into build/devices/run/PID/POINT/,
 a folder of its own process, and turns their output into one table a point. The run
-folder goes once the tables are written, and stays with its logs when a run fails. The kit's model files are composed as signoff
-composes them for that corner (process, and the low or high R and C of ss and ff).
+folder goes once the tables are written, and stays with its logs when a run fails. The
+kit's model files are composed as signoff composes them for that corner (process, and the
+low or high R and C of ss and ff).
 
 | figure | how | in the table |
 |---|---|---|
@@ -47,10 +48,12 @@ At tt, 27 degC (run D1) the PMOS gives 64.5 uA/um at V_sg = 2.1 V and V_sd = 5 V
 gate takes 1.279 fF/um over a swing of 2.125 V either side of its source with OUT low, and
 1.815 fF/um once OUT has risen (Miller). Those two are the hand deck's 51.1 and 72.6 fF for
 40 um (doc/driver.md, section 1). The MIM gives 2.000 fF/um2 and 0.151 fF/um of perimeter,
-the resistor 2582 Ohm a square and -119 Ohm an end. The negative end is the kit's
+the resistor 2568 Ohm a square and -118 Ohm an end. The negative end is the kit's
 shortened effective length, not a contact. The resistor's value does not move with
-temperature in ngspice: the kit's model is an expression in the voltage, which ngspice
-evaluates without the model's temperature coefficients. signoff's runs see the same.
+temperature in these runs (10 um gives 73.14 kOhm at -20 degC and 73.13 kOhm at
+85 degC). By our reading of the model, ngspice evaluates the kit's resistor, an expression
+in its voltages, without the model's temperature coefficients. signoff's runs use the same
+models and the same simulator, so the extracted benches see the same.
 
 ## Equations
 
@@ -108,7 +111,7 @@ VHV, and runs an AC analysis of the two.
 | ratio | 0.996 (limit 5 %) |
 
 The 0.4 % that remains is the resistor's own capacitance to its substrate, which the kit's
-model puts at its ends: the same deck with an ideal 800 kOhm in place of the kit resistor
+model puts at its ends. The same deck with an ideal 800 kOhm in place of the kit resistor
 gives 497.4 kHz and a passband gain of 1.000, against 0.996 with it.
 
 ## Today's sizes, predicted
