@@ -14,13 +14,14 @@ extracted channel; the whole `signoff run` inside CI's 60 minutes on 2 cores.
 | 6 | the same with `-j 2` | 18585d1 | 2 | 270 s |
 | 7 | `.ci/run` on a clean clone with an empty HOME (run E of doc/driver.md): tests, build, check-shooting, whole signoff run | e08fae4 | 8 | 150 s |
 | 8 | `.ci/run` on a clean clone with an empty HOME: as run 7, plus the tool's tcltests (building the tt at 27 degC table), `lissomdrive reference` and `lissomdrive compare --strict` (building the other 14 tables) | 9dad889 | 8 | 6 min 45 s |
+| 9 | the same under `taskset -c 0,1`, where `nproc` gives 2 and make's JOBS follows it | 6ab1253 | 2 | 16 min 28 s |
 
 Each time includes signoff's own work for that run (copying the extracted netlist and the
 models header); runs 1-3 are one point each of the 15 that each row runs.
-Not measured: `.ci/run` on a 2-core machine. By runs 6 to 8 and D2 it should take about
-12 minutes there: run 8's 6 min 45 s on 8 cores holds about 3 minutes of signoff (run 5
-took 91 s of it on 8 cores and run 6 270 s on 2) and the tables' build (run D1 35.6 s, run
-D2 73.4 s).
+Run 9 stands in for a 2-core machine: the processes had two of this machine's cores, but
+the memory and disk of the whole machine. Its sign-off spec check took 730 s, against 216 s
+in run 8 and 270 s for the whole of run 6, so the driver's benches are slower on two real
+cores than `-j 2` on eight suggested. The channel's budget should be planned from run 9.
 
 ## The sizing tool
 
