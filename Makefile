@@ -9,7 +9,7 @@ LAYOUTS := $(CELLS:%=build/%.gds)
 LISSOMDRIVE := bin/lissomdrive
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout run test unit clean check-shooting devices reference predict compare
+.PHONY: all netlists layout run signoff test unit clean check-shooting devices reference predict compare
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -28,9 +28,11 @@ build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh
 	bash scripts/layout.sh $*
 build/ld_driver.gds: build/ld_hv_inverter.gds build/ld_rc_shifter.gds build/ld_ls5.gds
 
+run: all signoff
+
 # The commit goes beside the report, so that `lissomdrive compare` can name the run. It is
 # read before the run, since signoff empties its folder first.
-run: all
+signoff: all
 	git describe --always --dirty --abbrev=7 > build/commit.txt
 	signoff run signoff/channel.toml
 	mv build/commit.txt build/signoff/channel/commit.txt
@@ -42,10 +44,7 @@ unit: build/ld_ls5.spice
 # CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), the
 # tool's reference and its comparison with the sign-off's figures, then the open list.
 # compare writes into build/compare/ here; `make compare` writes the committed copies.
-test: unit all check-shooting
-	git describe --always --dirty --abbrev=7 > build/commit.txt
-	signoff run signoff/channel.toml
-	mv build/commit.txt build/signoff/channel/commit.txt
+test: unit all check-shooting signoff
 	$(LISSOMDRIVE) reference -j $(JOBS)
 	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
 	    --calibration build/compare/calibration.tcl

@@ -357,9 +357,7 @@ proc ::lissomdrive::cli::source_text {path report} {
     set commit "an unrecorded commit"
     set file [file join [file dirname $path] commit.txt]
     if {[file readable $file]} {
-        set channel [open $file]
-        set text [string trim [read $channel]]
-        close $channel
+        set text [string trim [::lissomdrive::read_file $file]]
         if {[regexp {^[0-9a-f]{7,40}(-dirty)?$} $text]} {
             set commit "commit [string map {-dirty { with uncommitted changes}} $text]"
         }

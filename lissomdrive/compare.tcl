@@ -41,9 +41,7 @@ namespace eval ::lissomdrive::compare {
 
 proc ::lissomdrive::compare::read_report {path} {
     if {![file readable $path]} { ::lissomdrive::fail "no signoff report $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::lissomdrive::read_file $path]
     if {[catch {::json::json2dict $text} report]} {
         ::lissomdrive::fail "signoff report $path is garbled"
     }
@@ -79,9 +77,7 @@ proc ::lissomdrive::compare::parse_where {where} {
 # values.csv: row -> point name -> value, with each point's parsed 'where'.
 proc ::lissomdrive::compare::read_values {path} {
     if {![file readable $path]} { ::lissomdrive::fail "no values file $path" }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [::lissomdrive::read_file $path]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         ::lissomdrive::fail "$path does not start with signoff's header"
     }
@@ -107,9 +103,7 @@ proc ::lissomdrive::compare::read_values {path} {
 # "name = number" lines of a bench's run.log (the figures that the deck prints).
 proc ::lissomdrive::compare::read_log {path} {
     if {![file readable $path]} { ::lissomdrive::fail "no bench log $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::lissomdrive::read_file $path]
     set figures {}
     foreach line [split $text "\n"] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
@@ -292,9 +286,7 @@ proc ::lissomdrive::compare::write_doc {path text} {
     variable end
     set block "$begin\n$text\n$end"
     if {[file exists $path]} {
-        set channel [open $path]
-        set old [read $channel]
-        close $channel
+        set old [::lissomdrive::read_file $path]
         set first [string first $begin $old]
         set last [string first $end $old]
         if {$first < 0 || $last < $first} {

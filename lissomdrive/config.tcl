@@ -10,6 +10,14 @@ proc ::lissomdrive::fail {message} {
     return -code error -errorcode LISSOMDRIVE $message
 }
 
+proc ::lissomdrive::read_file {path} {
+    if {![file readable $path]} { fail "$path is missing" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # 12e6, 1p, 0.45u, 2meg; anything else fails
 proc ::lissomdrive::number {text {what value}} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
@@ -29,9 +37,7 @@ proc ::lissomdrive::number {text {what value}} {
 # design/sizes.tcl runs in a safe interpreter; only its ::ld variables are taken.
 proc ::lissomdrive::read_sizes {path} {
     if {![file readable $path]} { fail "sizes file $path is missing" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
     set interp [interp create -safe]
     try {
         $interp eval $text
@@ -124,9 +130,7 @@ proc ::lissomdrive::toml_split {text where} {
 # Returns a dict: top-level keys, and for each [[table]] name a list of dicts.
 proc ::lissomdrive::read_toml {path} {
     if {![file readable $path]} { fail "configuration $path is missing" }
-    set channel [open $path]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_file $path] "\n"]
     set result {}
     set section ""
     set entry {}

@@ -17,6 +17,10 @@ namespace eval ::lissomdrive::devices {
     variable vgs_grid {-1.0 6.5 0.1}
     variable charge_drain_grid {0.0 11.0 0.5}
 
+    # the charge decks' ramps: at rest until ramp_start_s, then ramp_v_per_s
+    variable ramp_start_s 10e-9
+    variable ramp_v_per_s 1e8
+
     # clk5 loads of ld_ls5's transient (F)
     variable ls5_loads {25e-15 50e-15 100e-15 200e-15 400e-15}
 
@@ -136,6 +140,8 @@ proc ::lissomdrive::devices::deck_charge {header folder} {
     variable vsg_grid
     variable vgs_grid
     variable charge_drain_grid
+    variable ramp_start_s
+    variable ramp_v_per_s
     set lines [list "lissomdrive devices: gate and drain charge" $header]
     set drains [grid $charge_drain_grid]
     set dmax [lindex $drains end]
@@ -145,29 +151,29 @@ proc ::lissomdrive::devices::deck_charge {header folder} {
     set pl [dict get $pmos l]
     set nw [dict get $nmos w]
     set nl [dict get $nmos l]
-    # ramps of 10 ns a volt after 10 ns at rest
-    set tp [expr {10e-9 * ($p1 - $p0)}]
-    set tn [expr {10e-9 * ($n1 - $n0)}]
-    set td [expr {10e-9 * $dmax}]
-    set tstop [expr {10e-9 + max($tp, $tn, $td)}]
+    set t0 $ramp_start_s
+    set tp [expr {$t0 + ($p1 - $p0) / $ramp_v_per_s}]
+    set tn [expr {$t0 + ($n1 - $n0) / $ramp_v_per_s}]
+    set td [expr {$t0 + $dmax / $ramp_v_per_s}]
+    set tstop [expr {max($tp, $tn, $td)}]
     set names {}
     set k 0
     foreach vd $drains {
-        lappend lines "Vpg$k pg$k 0 pwl(0 [expr {-$p0}] 10n [expr {-$p0}] [expr {10e-9 + $tp}] [expr {-$p1}])" \
+        lappend lines "Vpg$k pg$k 0 pwl(0 [expr {-$p0}] $t0 [expr {-$p0}] $tp [expr {-$p1}])" \
             "Vpd$k pd$k 0 [expr {-$vd}]" [mos_line p$k pd$k pg$k 0 0 pfet_g5v0d10v5 $pw $pl] \
-            "Vng$k ng$k 0 pwl(0 $n0 10n $n0 [expr {10e-9 + $tn}] $n1)" \
+            "Vng$k ng$k 0 pwl(0 $n0 $t0 $n0 $tn $n1)" \
             "Vnd$k nd$k 0 $vd" [mos_line n$k nd$k ng$k 0 0 nfet_g5v0d10v5 $nw $nl]
         lappend names "i(Vpg$k)" "i(Vng$k)"
         incr k
     }
     lappend lines "Vpgd pgd 0 [expr {-$p0}]" \
-        "Vpdd pdd 0 pwl(0 0 10n 0 [expr {10e-9 + $td}] [expr {-$dmax}])" \
+        "Vpdd pdd 0 pwl(0 0 $t0 0 $td [expr {-$dmax}])" \
         [mos_line pd pdd pgd 0 0 pfet_g5v0d10v5 $pw $pl] \
-        "Vngd ngd 0 $n0" "Vndd ndd 0 pwl(0 0 10n 0 [expr {10e-9 + $td}] $dmax)" \
+        "Vngd ngd 0 $n0" "Vndd ndd 0 pwl(0 0 $t0 0 $td $dmax)" \
         [mos_line nd ndd ngd 0 0 nfet_g5v0d10v5 $nw $nl] \
-        "Vpdo pdo 0 pwl(0 0 10n 0 [expr {10e-9 + $td}] [expr {-$dmax}])" \
+        "Vpdo pdo 0 pwl(0 0 $t0 0 $td [expr {-$dmax}])" \
         [mos_line po pdo 0 0 0 pfet_g5v0d10v5 $pw $pl] \
-        "Vndo ndo 0 pwl(0 0 10n 0 [expr {10e-9 + $td}] $dmax)" \
+        "Vndo ndo 0 pwl(0 0 $t0 0 $td $dmax)" \
         [mos_line no ndo 0 0 0 nfet_g5v0d10v5 $nw $nl]
     lappend names "i(Vpgd)" "i(Vngd)" "i(Vpdo)" "i(Vndo)"
     lappend lines ".control" "set noaskquit" "set num_threads=1" "set wr_singlescale" \
@@ -284,7 +290,7 @@ proc ::lissomdrive::devices::drain {channel log deck} {
         if {$status && $failed eq ""} {
             set failed "ngspice failed on $deck (log $logfile)"
         } elseif {$failed eq ""} {
-            set text [read_file $logfile]
+            set text [::lissomdrive::read_file $logfile]
             if {[regexp -line -nocase {^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*)$} $text -> line]} {
                 set failed "ngspice failed on $deck: [string trim $line] (log $logfile)"
             }
@@ -298,18 +304,11 @@ proc ::lissomdrive::devices::drain {channel log deck} {
     }
 }
 
-proc ::lissomdrive::devices::read_file {path} {
-    if {![file readable $path]} { ::lissomdrive::fail "$path is missing" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # "ld: name = number" lines of a log; any other "ld:" line stops the tool.
 proc ::lissomdrive::devices::read_figures {log names} {
     set figures {}
-    foreach line [split [read_file $log] "\n"] {
+    foreach line [split [::lissomdrive::read_file $log] "\n"] {
         if {![string match "ld:*" [string trimleft $line]]} { continue }
         if {![regexp {^\s*ld:\s+([a-z0-9_]+)\s+=\s+(\S+)\s*$} $line -> name value]
                 || ![string is double -strict $value]} {
@@ -327,7 +326,7 @@ proc ::lissomdrive::devices::read_figures {log names} {
 proc ::lissomdrive::devices::read_columns {path columns} {
     set rows {}
     set number 0
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [::lissomdrive::read_file $path] "\n"] {
         incr number
         set line [string trim $line]
         if {$line eq ""} { continue }
@@ -384,13 +383,15 @@ proc ::lissomdrive::devices::integral {rows k} {
     return $out
 }
 
-# Samples q(t) at the times where a ramp that starts at 10 ns crosses each grid value.
-proc ::lissomdrive::devices::sample {times charges values start slope} {
+# Samples q(t) at the times where a charge deck's ramp from $start crosses each grid value.
+proc ::lissomdrive::devices::sample {times charges values start} {
+    variable ramp_start_s
+    variable ramp_v_per_s
     set out {}
     set i 0
     set n [llength $times]
     foreach value $values {
-        set t [expr {10e-9 + ($value - $start) / $slope}]
+        set t [expr {$ramp_start_s + ($value - $start) / $ramp_v_per_s}]
         while {$i < $n - 2 && [lindex $times [expr {$i + 1}]] < $t} { incr i }
         set t0 [lindex $times $i]
         set t1 [lindex $times [expr {$i + 1}]]
@@ -415,20 +416,18 @@ proc ::lissomdrive::devices::charge_tables {path} {
     set times [lmap row $rows {lindex $row 0}]
     set pw [dict get $pmos w]
     set nw [dict get $nmos w]
-    set dmax [lindex $drains end]
     # current into a source is the charge that leaves its node: the gate's charge is -integral
     set result {}
     foreach {device gate_spec width column0 off_column} \
         [list pmos $vsg_grid $pw 1 [expr {1 + 2 * $n}] nmos $vgs_grid $nw 2 [expr {2 + 2 * $n}]] {
-        lassign $gate_spec g0 g1
         set gates [grid $gate_spec]
         set off [integral $rows $off_column]
-        set offset [sample $times $off $drains 0.0 [expr {1e8}]]
+        set offset [sample $times $off $drains 0.0]
         set columns {}
         set k 0
         foreach drain $drains {
             set q [integral $rows [expr {$column0 + 2 * $k}]]
-            set samples [sample $times $q $gates $g0 1e8]
+            set samples [sample $times $q $gates [lindex $gates 0]]
             set base [expr {-[lindex $offset $k]}]
             lappend columns [lmap value $samples {expr {($base - $value) / $width}}]
             incr k
@@ -442,7 +441,7 @@ proc ::lissomdrive::devices::charge_tables {path} {
     }
     foreach {device column width} [list pmos [expr {3 + 2 * $n}] $pw nmos [expr {4 + 2 * $n}] $nw] {
         set q [integral $rows $column]
-        set samples [sample $times $q $drains 0.0 1e8]
+        set samples [sample $times $q $drains 0.0]
         dict set result ${device}_drain_charge [dict create x $drains \
             q [lmap value $samples {expr {-$value / $width}}]]
     }
@@ -512,7 +511,7 @@ proc ::lissomdrive::devices::table_path {folder corner} {
 # netlist's comment lines hold the checkout's path, so they are left out.
 proc ::lissomdrive::devices::key {kit corner ls5 netlist} {
     variable generator
-    set lines [lsearch -all -inline -not -regexp [split [read_file $netlist] "\n"] {^\s*\*}]
+    set lines [lsearch -all -inline -not -regexp [split [::lissomdrive::read_file $netlist] "\n"] {^\s*\*}]
     set files [concat [model_files $kit $corner] [list $generator]]
     return [list models [checksum $files [join $lines "\n"]] ls5 $ls5 corner $corner]
 }
@@ -527,7 +526,7 @@ proc ::lissomdrive::devices::write_atomic {path text} {
 }
 
 proc ::lissomdrive::devices::load_table {path} {
-    set text [read_file $path]
+    set text [::lissomdrive::read_file $path]
     if {[catch {dict size $text}] || ![dict exists $text key] || ![dict exists $text pmos]} {
         ::lissomdrive::fail "device table $path is garbled"
     }

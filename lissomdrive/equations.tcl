@@ -220,7 +220,7 @@ proc ::lissomdrive::equations::out_slope {t state} {
     set done [expr {min(max(0.5 + $t / $edge_s, 0.0), 1.0)}]
     set clk5 [expr {$rising ? $v5_v * $done : $v5_v * (1.0 - $done)}]
     # the Miller fraction: how much of the gate's drain charge OUT has moved so far
-    set miller [expr {($w_um * [lookup $charge $vmiller [expr {$vhv_v - $out}]] - $qm0) / $qm_span}]
+    set miller [expr {($wp_um * [lookup $charge $vmiller [expr {$vhv_v - $out}]] - $qm0) / $qm_span}]
     set miller [expr {min(max($miller, 0.0), 1.0)}]
     set vsg [expr {$voff + ($w_start + $step_edge * $done + $step_miller * $miller)
         * exp(-max($t, 0.0) / $tau_s)}]
@@ -333,6 +333,22 @@ proc ::lissomdrive::equations::crowbar_dc_a {pmos nmos wp_um wn_um vsg_v vgs_v v
     return [list [expr {0.5 * ($ip + $in)}] $out]
 }
 
+# The context of one half period for out_slope. clk5 moves V_sg from x0 to x1 as it ramps;
+# then the Miller charge takes V_sg to x2 as OUT goes from out_from to out_to. rising is 1
+# when clk5 rises.
+proc ::lissomdrive::equations::half_context {tables w v5_v vhv_v tau_s cout_f voff rising edge_s
+        x0 x1 x2 out_from out_to} {
+    set charge [dict get $tables pmos_gate_charge]
+    set wp [dict get $w p]
+    set qm0 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $out_from}]]}]
+    set qm1 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $out_to}]]}]
+    return [dict create charge $charge pmos [dict get $tables pmos] nmos [dict get $tables nmos] \
+        wp_um $wp wn_um [dict get $w n] v5_v $v5_v vhv_v $vhv_v tau_s $tau_s cout_f $cout_f \
+        voff $voff rising $rising edge_s $edge_s w_start [expr {$x0 - $voff}] \
+        step_edge [expr {$x1 - $x0}] step_miller [expr {$x2 - $x1}] vmiller $x2 qm0 $qm0 \
+        qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]
+}
+
 # Settled OUT for pg's cycle (pg_cycle) solved with OUT's levels level_low and level_high,
 # which also scale the Miller fractions: both halves are integrated until OUT's level at the
 # start of a cycle repeats within 1 mV. Returns swing, rise, fall, the 50 % delays from
@@ -340,33 +356,17 @@ proc ::lissomdrive::equations::crowbar_dc_a {pmos nmos wp_um wn_um vsg_v vgs_v v
 # the levels until they are the ones reached.
 proc ::lissomdrive::equations::out_cycle {tables w pg v5_v vhv_v tau_s low_s high_s cout_f
         edge_fall_s edge_rise_s level_low level_high} {
-    set common [dict create charge [dict get $tables pmos_gate_charge] \
-        pmos [dict get $tables pmos] nmos [dict get $tables nmos] \
-        wp_um [dict get $w p] wn_um [dict get $w n] w_um [dict get $w p] \
-        v5_v $v5_v vhv_v $vhv_v tau_s $tau_s cout_f $cout_f voff [dict get $pg voff]]
-    set charge [dict get $tables pmos_gate_charge]
-    set wp [dict get $w p]
     set period [expr {$low_s + $high_s}]
+    set voff [dict get $pg voff]
+    set common [list $tables $w $v5_v $vhv_v $tau_s $cout_f $voff]
 
     # clk5 falls: V_sg steps x0 -> x1, then Miller takes it to x2 as OUT rises
-    set x0 [dict get $pg x0]
-    set x2 [dict get $pg x2]
-    set qm0 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $level_low}]]}]
-    set qm1 [expr {$wp * [lookup $charge $x2 [expr {$vhv_v - $level_high}]]}]
-    set rising [dict merge $common [dict create rising 0 edge_s $edge_fall_s \
-        w_start [expr {$x0 - [dict get $pg voff]}] \
-        step_edge [expr {[dict get $pg x1] - $x0}] step_miller [expr {$x2 - [dict get $pg x1]}] \
-        vmiller $x2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]]
+    set rising [half_context {*}$common 0 $edge_fall_s [dict get $pg x0] [dict get $pg x1] \
+        [dict get $pg x2] $level_low $level_high]
 
     # clk5 rises: V_sg steps xl -> y1, then Miller takes it to y2 as OUT falls
-    set xl [dict get $pg xl]
-    set y2 [dict get $pg y2]
-    set qm0 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $level_high}]]}]
-    set qm1 [expr {$wp * [lookup $charge $y2 [expr {$vhv_v - $level_low}]]}]
-    set falling [dict merge $common [dict create rising 1 edge_s $edge_rise_s \
-        w_start [expr {$xl - [dict get $pg voff]}] \
-        step_edge [expr {[dict get $pg y1] - $xl}] step_miller [expr {$y2 - [dict get $pg y1]}] \
-        vmiller $y2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]]]
+    set falling [half_context {*}$common 1 $edge_rise_s [dict get $pg xl] [dict get $pg y1] \
+        [dict get $pg y2] $level_high $level_low]
 
     set out_low $level_low
     for {set cycle 0} {$cycle < 20} {incr cycle} {
@@ -399,20 +399,12 @@ proc ::lissomdrive::equations::out_cycle {tables w pg v5_v vhv_v tau_s low_s hig
         charge_c [expr {[dict get $rise charge] + [dict get $fall charge]}] cycles [expr {$cycle + 1}]]
 }
 
-# The first falling edge of clk5 from rest: V_sg at voff, OUT low, clk5 from V5 to its
-# undershoot below 0. Returns the PMOS's V_sg peak over the first $length_s.
-proc ::lissomdrive::equations::first_edge_vsg_v {tables w voff x1 v5_v vhv_v tau_s cout_f
-        edge_fall_s x2 length_s} {
-    set charge [dict get $tables pmos_gate_charge]
-    set wp [dict get $w p]
-    set qm0 [expr {$wp * [lookup $charge $x2 $vhv_v]}]
-    set qm1 [expr {$wp * [lookup $charge $x2 0.0]}]
-    set half [half_period [dict create charge $charge \
-        pmos [dict get $tables pmos] nmos [dict get $tables nmos] \
-        wp_um $wp wn_um [dict get $w n] w_um $wp v5_v $v5_v vhv_v $vhv_v tau_s $tau_s \
-        cout_f $cout_f voff $voff rising 0 edge_s $edge_fall_s w_start 0.0 \
-        step_edge [expr {$x1 - $voff}] step_miller [expr {$x2 - $x1}] \
-        vmiller $x2 qm0 $qm0 qm_span [expr {abs($qm1 - $qm0) > 1e-21 ? $qm1 - $qm0 : 1e-21}]] \
-        0.0 $length_s]
-    return [dict get $half vsg_max]
+# The first falling edge of clk5 from rest: V_sg at voff with OUT at out_low, clk5 from V5
+# to its undershoot below 0, V_sg stepping to x1 and then to x2 as OUT rises to out_high.
+# Returns the PMOS's V_sg peak over the first $length_s.
+proc ::lissomdrive::equations::first_edge_vsg_v {tables w voff x1 x2 v5_v vhv_v tau_s cout_f
+        edge_fall_s out_low out_high length_s} {
+    set context [half_context $tables $w $v5_v $vhv_v $tau_s $cout_f $voff 0 $edge_fall_s \
+        $voff $x1 $x2 $out_low $out_high]
+    return [dict get [half_period $context $out_low $length_s] vsg_max]
 }

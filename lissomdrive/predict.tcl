@@ -152,15 +152,16 @@ proc ::lissomdrive::predict::point {table sizes inputs} {
     set plh [expr {$ls(fall_delay_s) + [ifnone [dict get $out rise_mid_s] [expr {$period / 2.0}]]}]
     set phl [expr {$ls(rise_delay_s) + [ifnone [dict get $out fall_mid_s] [expr {$period / 2.0}]]}]
 
-    # the first edge from rest: pg at V_R1, OUT low, clk5 falling to its undershoot
+    # the first edge from rest: pg at V_R1, OUT at its low level, clk5 falling to its undershoot
     set voff [dict get $pg voff]
     set dclk [expr {-($v5 + $ls(undershoot_v))}]
-    set first_x1 [edge_vsg_v $charge $wp $c1 $cp $cpo $voff $vhv $vhv $dclk 0.0]
-    set first_x2 [edge_vsg_v $charge $wp $c1 $cp $cpo $voff $vhv [expr {$vhv - $out_high}] $dclk \
+    set sd_low [expr {$vhv - $out_low}]
+    set first_x1 [edge_vsg_v $charge $wp $c1 $cp $cpo $voff $sd_low $sd_low $dclk 0.0]
+    set first_x2 [edge_vsg_v $charge $wp $c1 $cp $cpo $voff $sd_low [expr {$vhv - $out_high}] $dclk \
         [expr {$out_high - $out_low}]]
     set k_edge [expr {($first_x1 - $voff) / ($v5 + $ls(undershoot_v))}]
-    set first [first_edge_vsg_v $table $w $voff $first_x1 $v5 $vhv $tau $cout \
-        [expr {$ls(fall_time_s) / 0.8}] $first_x2 20e-9]
+    set first [first_edge_vsg_v $table $w $voff $first_x1 $first_x2 $v5 $vhv $tau $cout \
+        [expr {$ls(fall_time_s) / 0.8}] $out_low $out_high 20e-9]
 
     set pmos_peak [stress_peak_v $first [dict get $out vsg_max] [dict get $out vsg_min]]
     set nmos_peak [vgs_nmos_peak_v $v5 $ls(overshoot_v)]

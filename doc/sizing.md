@@ -143,7 +143,7 @@ the PMOS's fingers, r1_to_5v returns R1 to V5.
 |---|---|---|
 | c1_quarter | rise 10.7 ns (ss, -20 degC) | swing 9.83 V (ss, -20 degC), fall, duty, current, stress |
 | pmos_half_width | rise 5.10 ns (sf, 85 degC), 2 % past the limit | swing, fall, duty, current, stress |
-| r1_to_5v | swing 3.29 V, rise and fall 41.67 ns (the half period), duty 100 %, current 3147 uA, stress 9.11 V | no row |
+| r1_to_5v | swing 3.29 V, rise and fall 41.67 ns (the half period), duty 100 %, current 3147 uA, stress 9.03 V | no row |
 
 So the fault entry c1_quarter_swing is predicted not to be caught, as DR-4 feared: with C1
 at a quarter, k falls to 0.47, yet the PMOS still reaches 9.83 V within the half period at
