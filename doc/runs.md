@@ -37,6 +37,6 @@ times from `/usr/bin/time` with nothing else running.
 | P1 | `predict`, tables built | 1 | 8.0 s | the driver rows at 15 points |
 | P2 | `predict --fault c1_quarter` | 1 | 8.5 s | |
 | P3 | `predict --fault pmos_half_width` | 1 | 7.7 s | |
-| P4 | `predict --fault r1_to_5v`; OUT's levels take many damped rounds at each point | 1 | 78.1 s | |
+| P4 | `predict --fault r1_to_5v` at commit 67de774, where the first edge starts from OUT's settled low level; OUT's levels take many damped rounds at each point | 1 | 76.6 s | stress 9.03 V (78.1 s and 9.11 V at c063b35) |
 | T1 | `tclsh tests/tcl/all.tcl`, tables built (118 tcltests; predict.test builds tt at 27 degC three times) | 8 | 50.0 s | |
 | C1 | `compare` of run 8's report (commit 9dad889), tables built | 1 | 9.5 s | the generated part of doc/sizing.md, design/calibration.tcl |
