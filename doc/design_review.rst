@@ -251,9 +251,9 @@ touches neither the chip nor sign-off's verdict.
      - In the plan, pg's mean is V_R1 in every drive and stress equation, with a DC crowbar
        term.
      - Every drive and stress proc takes V_R1 (equations.test, vsg_on, pg_cycle_r1_on_v5,
-       crowbar). ``predict --fault r1_to_5v`` predicts every row to fail; at tt, 27 degC it
-       gives 3.93 V of swing and 2816 uA, where the second review's case 1 run gave 4.00 V
-       and 2802 uA (predict.test, fault_r1_to_5v).
+       crowbar). ``predict --fault r1_to_5v`` predicts every row to fail. At tt, 27 degC it
+       gives 3.93 V of swing and 2816 uA (doc/runs.md, run P4), where the second review's
+       case 1 run gave 4.00 V and 2802 uA (predict.test, fault_r1_to_5v).
      - covered
 
 The runs below are on the schematic of ld_driver at commit e636100 (sizes of

@@ -34,6 +34,7 @@ times from `/usr/bin/time` with nothing else running.
 | D1 | `devices -j 8` into an empty tables folder (15 points, 60 ngspice runs) | 8 | 35.6 s | the device tables |
 | D2 | the same with `-j 2` | 2 | 73.4 s | |
 | R1 | `reference`, tt at 27 degC's table already built | 1 | 0.3 s | 497.4 kHz by the equation, 495.4 kHz by AC |
+| R2 | R1's deck (build/reference/reference.sp) with `R1 vhv out 800k` in place of the kit resistor, `ngspice -b`, at commit b31bd24 | 1 | under 1 s | 497.4 kHz, passband gain 1.000 (0.996 with the kit resistor) |
 | P1 | `predict`, tables built | 1 | 8.0 s | the driver rows at 15 points |
 | P2 | `predict --fault c1_quarter` | 1 | 8.5 s | |
 | P3 | `predict --fault pmos_half_width` | 1 | 7.7 s | |

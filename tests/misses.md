@@ -13,7 +13,7 @@ Weaknesses found by reasoning, with no failing case written yet:
 | tau_max is a constant in driver_burst and driver_powerup (0.45 us, from doc/driver.md section 2, row 5) | a resize that lengthens tau (larger R1 or C1) shortens the burst's two-tau stop and the power-up wait below what the plan asks, and no check says so | the sizing tool writes tau_max beside the sizes, and a test compares it with R1 (C1 + C_g,eff) of the built netlist |
 | driver_drive's k_ratio reads pg 5 ns after the clock falls | the droop of those 6 ns lowers k by about 1 % at tau = 0.31 us; a much smaller tau would lower it more | read the droop-free step by fitting pg's decay, or report k at its cycle-start level |
 | the shooting is compared with a plain transient only at tt, 27 degC | a corner where the shooting converges to a wrong state would pass | a plain run at the corner of each row's worst figure |
-| ld_ls5's delays in the device tables come from its schematic, without the cell's own wiring (34 fF extracted) | the tool's ld_ls5 delays read 12 to 33 % short and its duty 0.16 to 0.36 points high (doc/sizing.md); a larger shifter would be misjudged by more | characterise ld_ls5 with an estimate of its wiring, or from its extracted netlist once the search draws it |
+| ld_ls5's delays in the device tables come from its schematic, without the cell's own wiring (34 fF extracted) | the tool's ld_ls5 delays read 12 to 33 % short and its duty 0.16 to 0.36 points high (doc/sizing.md, run C1); a larger shifter would be misjudged by more | characterise ld_ls5 with an estimate of its wiring, or from its extracted netlist once the search draws it |
 | the wiring capacitance in lissomdrive/predict.tcl is the extraction of today's layout | a search that moves C1, R1 or the devices keeps today's wiring, which the next layout will not have | fit the wiring to the drawn cells' sizes, as the area table will be |
 | the device tables hold ld_ls5 at the corners' V5 of 5 V | `predict --v5 4.5` takes ld_ls5's delays and overshoot at 5 V | characterise ld_ls5 at the V5 asked for, and key the tables by it |
 | the power-up equation lags pg by k tau alone | the VHV ramp's stress reads 8 % low against extraction, since pg's wiring to ground and the off PMOS's gate-to-drain charge do not follow VHV | add those charges to the ramp's lag |
