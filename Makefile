@@ -9,8 +9,8 @@ LAYOUTS := $(CELLS:%=build/%.gds)
 LISSOMDRIVE := bin/lissomdrive
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout run signoff test unit clean check-shooting devices reference predict compare
-all: netlists layout
+.PHONY: all netlists layout run signoff test unit clean check-shooting check-generated devices reference predict compare size schematic
+all: netlists layout build/sizes.spice
 
 netlists: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -28,6 +28,11 @@ build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh
 	bash scripts/layout.sh $*
 build/ld_driver.gds: build/ld_hv_inverter.gds build/ld_rc_shifter.gds build/ld_ls5.gds
 
+# the benches' tau_max (signoff/channel.toml's [spice] include)
+build/sizes.spice: design/sizes.tcl scripts/sizes_spice.tcl
+	@mkdir -p build
+	tclsh scripts/sizes_spice.tcl design/sizes.tcl $@
+
 run: all signoff
 
 # The commit goes beside the report, so that `lissomdrive compare` can name the run. It is
@@ -44,7 +49,7 @@ unit: build/ld_ls5.spice
 # CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), the
 # tool's reference and its comparison with the sign-off's figures, then the open list.
 # compare writes into build/compare/ here; `make compare` writes the committed copies.
-test: unit all check-shooting signoff
+test: unit check-generated all check-shooting signoff
 	$(LISSOMDRIVE) reference -j $(JOBS)
 	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
 	    --calibration build/compare/calibration.tcl
@@ -57,7 +62,20 @@ check-shooting: all
 	bash scripts/compare_shooting.sh build/check/drive/spec/driver_drive/*/run.log \
 	    build/check/plain/spec/driver_plain/*/run.log
 
+# design/sizes.tcl and the schematics regenerated from design/sizes.tcl's first line, the
+# committed calibration and area table; any difference fails, as must the planted patches
+check-generated: build/ld_ls5.spice
+	bash scripts/check_generated.sh regenerate build/generated $(JOBS)
+	bash scripts/check_generated.sh compare build/generated
+	bash tests/generated.sh build/generated
+
 # the sizing tool (doc/sizing.md)
+size: build/ld_ls5.spice
+	$(LISSOMDRIVE) size -j $(JOBS) --sweep
+
+schematic:
+	$(LISSOMDRIVE) schematic
+
 devices: build/ld_ls5.spice
 	$(LISSOMDRIVE) devices -j $(JOBS)
 
@@ -70,6 +88,11 @@ predict: build/ld_ls5.spice
 # after `make run`: the comparison table of doc/sizing.md and design/calibration.tcl
 compare: build/ld_ls5.spice
 	$(LISSOMDRIVE) compare -j $(JOBS)
+
+# design/area.tcl: the cells as Magic draws them over the search's sizes, fitted
+.PHONY: area
+area:
+	bash scripts/area_table.sh $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,10 +3,9 @@ driver_burst: ld_driver from rest, 12 cycles, clock stopped high for two tau, 8 
 * parked cycles, runs 12 cycles, stops high for ceil(2 tau_max / T) cycles, restarts for 8
 * cycles and parks again. vgs_peak_v is the peak |Vgs| of either driver transistor over the
 * whole run (PMOS: pg - VHV either sign; NMOS: clk5); the other stress figures are printed
-* too (the second review, case 3). tau_max: R1 (C1 + C_g,eff + C_p) at its largest point,
-* ff (high R and C) at -20 degC: 0.43 us by doc/driver.md, rounded up.
+* too (the second review, case 3). tau_max, R1 (C1 + C_g,eff + C_p) at its largest point,
+* comes from design/sizes.tcl through build/sizes.spice ([spice] include of channel.toml).
 .param tclk = 100p
-.param tau_max = 0.45u
 .param per = {1/fus}
 .param nstop = {ceil(2*tau_max/per)}
 .param t0 = {2*per}

@@ -10,8 +10,8 @@ driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in bo
 * vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run (the row's);
 * vgs_ramp_peak_v is the PMOS's outside the bursts, from the ramps alone, and vgs_vhv_up_v
 * the PMOS's over part A's VHV ramp up alone (doc/driver.md, power-up stress).
+* tau_max comes from design/sizes.tcl through build/sizes.spice ([spice] include).
 .param tclk = 100p
-.param tau_max = 0.45u
 .param tramp = 10u
 .param twait = {5*tau_max}
 .param per = {1/fus}

@@ -11,6 +11,8 @@ namespace eval ::lissomdrive::cli {
         devices   "characterise the kit's devices at every locked corner and temperature"
         reference "the 400 fF / 800 kOhm high-pass by equation and by an ngspice AC run"
         predict   "every driver row's figure at every point, by the equations"
+        size      "the least-area sizes that hold every driver row with margin"
+        schematic "the sizes of design/sizes.tcl written into the driver's schematics"
         compare   "predicted figures beside signoff's extracted figures"
     }
 
@@ -165,8 +167,8 @@ proc ::lissomdrive::cli::ls5_netlist {} {
 }
 
 # The device tables at the configuration's points (the corners at the driver rows'
-# temperatures), or at the points named.
-proc ::lissomdrive::cli::tables {parsed {only {}}} {
+# temperatures), or at the points named; ld_ls5's sizes from the sizes file, or those given.
+proc ::lissomdrive::cli::tables {parsed {only {}} {ls5 {}}} {
     set config [::lissomdrive::read_config [path [dict get $parsed config]]]
     set row [::lissomdrive::spec_row $config driver_rise]
     set points {}
@@ -177,7 +179,11 @@ proc ::lissomdrive::cli::tables {parsed {only {}}} {
     if {![llength $points]} { ::lissomdrive::fail "no point of the configuration is named [join $only {, }]" }
     set kit [dict get $parsed kit]
     ::lissomdrive::devices::kit_root $kit
-    set sizes [::lissomdrive::read_sizes [path [dict get $parsed sizes]]]
+    if {[llength $ls5]} {
+        set sizes $ls5
+    } else {
+        set sizes [::lissomdrive::read_sizes [path [dict get $parsed sizes]]]
+    }
     set tables [::lissomdrive::devices::tables $kit $points [::lissomdrive::ls5_sizes $sizes] \
         [ls5_netlist] [path [dict get $parsed tables]] [dict get $parsed j] \
         [expr {[dict exists $parsed force] && [dict get $parsed force]}]]
@@ -299,6 +305,16 @@ proc ::lissomdrive::cli::report {data predictions inputs sizes_path} {
             {*}[lmap column $columns {dict get $figures $column}]]
     }
     return [join $lines "\n"]
+}
+
+# ---- size and schematic: lissomdrive/size.tcl and lissomdrive/schematic.tcl ----
+
+proc ::lissomdrive::cli::size {arguments} {
+    ::lissomdrive::size::command $arguments
+}
+
+proc ::lissomdrive::cli::schematic {arguments} {
+    ::lissomdrive::schematic::command $arguments
 }
 
 # ---- compare ----

@@ -20,7 +20,7 @@ for c in "$root"/tests/cases/*.sp; do
     else
         # title line, the corner's parameters, the case, then the rest of the bench
         { head -n 1 "$deck"
-          echo ".param vdd=1.8 v5=5 vhv=10 fus=12e6"
+          echo ".param vdd=1.8 v5=5 vhv=10 fus=12e6 tau_max=0.45u"
           echo ".include $c"
           tail -n +2 "$deck"; } > "$d/deck.sp"
         (cd "$d" && ngspice -b deck.sp > run.out 2>&1); rc=$?

@@ -14,8 +14,8 @@ test number_garbled {12x, an empty string and a lone exponent fail} -body {
 
 # ---- sizes ----
 
-test sizes_read {design/sizes.tcl} -body {
-    set sizes [::lissomdrive::read_sizes [file join $test_root design sizes.tcl]]
+test sizes_read {the first-cut sizes} -body {
+    set sizes [::lissomdrive::read_sizes [file join $test_root tests cases first_cut_sizes.tcl]]
     list [dict get $sizes mp_w] [dict get $sizes r1_n] [dict size [::lissomdrive::ls5_sizes $sizes]]
 } -result {10.0 4.0 36}
 

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set jobs [exec nproc]
 set config [::lissomdrive::read_config [file join $test_root signoff channel.toml]]
 set points [::lissomdrive::points $config [::lissomdrive::spec_row $config driver_rise]]
-set sizes [::lissomdrive::read_sizes [file join $test_root design sizes.tcl]]
+# the first cut, whose predictions run C1 set beside extraction
+set sizes [::lissomdrive::read_sizes [file join $test_root tests cases first_cut_sizes.tcl]]
 set ls5 [::lissomdrive::ls5_sizes $sizes]
 set netlist [file join $test_root build ld_ls5.spice]
 if {![file exists $netlist]} { exec bash [file join $test_root scripts netlist.sh] ld_ls5 }
