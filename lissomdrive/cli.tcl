@@ -323,6 +323,7 @@ proc ::lissomdrive::cli::compare {arguments} {
     set spec {
         {doc.arg doc/sizing.md "document whose generated part gets the comparison"}
         {calibration.arg design/calibration.tcl "generated calibration file"}
+        {area.arg design/area.tcl "area table (make area)"}
         {strict "exit 1 when a figure that the step's acceptance names is outside its tolerance at tt, 27 degC"}
     }
     set parsed [options compare $arguments $spec "\[REPORT\] "]
@@ -346,8 +347,11 @@ proc ::lissomdrive::cli::compare {arguments} {
     set comparison [::lissomdrive::compare::table $predictions $extracted $inputs]
     set worst [::lissomdrive::compare::worst_points [dict get $data config] $predictions [dict get $read values]]
 
+    set area [::lissomdrive::area::read_table [path [dict get $parsed area]]]
+    set areas [::lissomdrive::compare::areas $report $area [::lissomdrive::read_sizes [path [dict get $parsed sizes]]]]
+
     set source [source_text $report_path $report]
-    set text [::lissomdrive::compare::markdown $comparison $worst $source]
+    set text [::lissomdrive::compare::markdown $comparison $worst $source $areas]
     puts $text
     ::lissomdrive::compare::write_doc [path [dict get $parsed doc]] $text
     ::lissomdrive::compare::write_calibration [dict get $parsed calibration] \

@@ -218,6 +218,7 @@ proc case_compare {root name swaps {tables ""}} {
         file mkdir $tables
     }
     set result [run_tool $root $folder {} [concat compare [own_files $root] --tables $tables \
+        --area [file join $root design area.tcl] \
         --doc [file join $folder sizing.md] --calibration [file join $folder calibration.tcl] \
         [file join $report report.json]]]
     set written [lmap file {sizing.md calibration.tcl} {

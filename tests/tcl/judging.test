@@ -131,4 +131,40 @@ test fault_unknown {a fault that is not planted} -body {
     tool_error { ::lissomdrive::predict::apply_fault $sizes c1_half }
 } -result {unknown fault 'c1_half' (faults: c1_quarter, pmos_half_width, r1_to_5v)}
 
+# ---- drawn area beside the area table ----
+
+set area_table [::lissomdrive::area::read_table [file join $test_root design area.tcl]]
+set first_cut [::lissomdrive::read_sizes [file join $test_root tests cases first_cut_sizes.tcl]]
+set first_cut_areas [::lissomdrive::area::cells $area_table $first_cut]
+
+proc drawn_report {scale} {
+    set figures {}
+    foreach cell {ld_hv_inverter ld_rc_shifter ld_ls5 ld_driver} {
+        dict set figures $cell.area_um2 [expr {$scale * [dict get $::first_cut_areas $cell area_um2]}]
+    }
+    return [dict create figures $figures]
+}
+
+test area_within {drawn 0.9 % over the table is within 1 %, 1.1 % over and under is not} -body {
+    lmap scale {1.009 1.011 0.989} {
+        dict get [::lissomdrive::compare::areas [drawn_report $scale] $area_table $first_cut] ld_driver within
+    }
+} -result {1 0 0}
+
+test area_missing {a report without a cell's area fails} -body {
+    set report [drawn_report 1.0]
+    dict unset report figures ld_ls5.area_um2
+    tool_error { ::lissomdrive::compare::areas $report $area_table $first_cut }
+} -result {the report has no figure ld_ls5.area_um2}
+
+test area_garbled {a cell's area that is not a number fails} -body {
+    set report [drawn_report 1.0]
+    dict set report figures ld_driver.area_um2 12x
+    tool_error { ::lissomdrive::compare::areas $report $area_table $first_cut }
+} -result {the report's ld_driver.area_um2 '12x' is not a number}
+
+test area_first_cut_hand {the first cut's ld_driver by hand: 33.82 um by 36.075 um} -body {
+    format %.1f [dict get $first_cut_areas ld_driver area_um2]
+} -result 1220.1
+
 cleanupTests
