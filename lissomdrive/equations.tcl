@@ -189,14 +189,23 @@ proc ::lissomdrive::equations::pg_cycle {charge w_um c1_f cp_f cpo_f v5_v vhv_v 
     set sd_low [expr {$vhv_v - $out_low}]
     set sd_high [expr {$vhv_v - $out_high}]
     set w1 0.0
+    set history {}
     for {set i 0} {$i < 200} {incr i} {
         set x0 [expr {$voff + $w1}]
         set x2 [edge_vsg_v $charge $w_um $c1_f $cp_f $cpo_f $x0 $sd_low $sd_high [expr {-$v5_v}] $swing]
         set xl [expr {$voff + ($x2 - $voff) * $al}]
         set y2 [edge_vsg_v $charge $w_um $c1_f $cp_f $cpo_f $xl $sd_high $sd_low $v5_v [expr {-$swing}]]
         set next [expr {($y2 - $voff) * $ah}]
-        # the map contracts by a_l a_h
+        # the map contracts by a_l a_h only, near 1 for a long tau: every third step jumps
+        # to the limit of the last three (Aitken's extrapolation)
         if {abs($next - $w1) < 1e-7} { set w1 $next; break }
+        lappend history $next
+        if {[llength $history] == 3} {
+            lassign $history a b c
+            set bend [expr {($c - $b) - ($b - $a)}]
+            if {abs($bend) > 1e-15} { set next [expr {$c - ($c - $b) * ($c - $b) / $bend}] }
+            set history {}
+        }
         set w1 $next
     }
     if {$i == 200} { ::lissomdrive::fail "pg's settled cycle did not converge" }

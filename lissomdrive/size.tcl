@@ -55,7 +55,8 @@ namespace eval ::lissomdrive::size {
 
 # ---- calibration ----
 
-# design/calibration.tcl in a safe interpreter: figure -> {factor F} or {offset O}.
+# design/calibration.tcl in a safe interpreter: figure -> {factor F} or {offset O}, each
+# with "at" and the same at every point of the run it comes from.
 proc ::lissomdrive::size::read_calibration {path} {
     set text [::lissomdrive::read_file $path]
     set interp [interp create -safe]
@@ -63,13 +64,20 @@ proc ::lissomdrive::size::read_calibration {path} {
         $interp eval $text
         set calibration {}
         foreach name [$interp eval {info vars ::ld::calibration::*}] {
+            set figure [namespace tail $name]
             set value [$interp eval [list set $name]]
-            if {[llength $value] != 2 || [lindex $value 0] ni {factor offset}} {
-                ::lissomdrive::fail "calibration [namespace tail $name] in $path is not {factor F} or {offset O}"
+            set where "calibration $figure in $path"
+            if {[catch {dict size $value}] || [llength $value] ni {2 4}
+                || [lindex $value 0] ni {factor offset} || ([llength $value] == 4 && [lindex $value 2] ne "at")} {
+                ::lissomdrive::fail "$where is not {factor F at {POINT F ...}} or {offset O at {...}}"
             }
-            lassign $value kind number
-            dict set calibration [namespace tail $name] \
-                [list $kind [::lissomdrive::number $number "calibration [namespace tail $name] in $path"]]
+            set entry [list [lindex $value 0] [::lissomdrive::number [lindex $value 1] $where]]
+            if {[llength $value] == 4} {
+                set at [lindex $value 3]
+                if {[catch {dict size $at}]} { ::lissomdrive::fail "$where has a garbled list of points" }
+                lappend entry at [dict map {point number} $at {::lissomdrive::number $number "$where at $point"}]
+            }
+            dict set calibration $figure $entry
         }
     } trap LISSOMDRIVE {message} {
         ::lissomdrive::fail $message
@@ -84,12 +92,14 @@ proc ::lissomdrive::size::read_calibration {path} {
     return $calibration
 }
 
-# The figures with each calibrated one replaced; the stress rows are rebuilt from the
-# calibrated device figures.
-proc ::lissomdrive::size::calibrate {figures calibration} {
+# The figures with each calibrated one replaced, by the point's own factor where the
+# calibration has one and by the nominal one elsewhere; the stress rows are rebuilt from
+# the calibrated device figures.
+proc ::lissomdrive::size::calibrate {figures calibration {point ""}} {
     dict for {figure entry} $calibration {
         if {![dict exists $figures $figure]} { continue }
         lassign $entry kind number
+        if {[dict exists $entry at $point]} { set number [dict get $entry at $point] }
         set value [dict get $figures $figure]
         dict set figures $figure [expr {$kind eq "factor" ? $value * $number : $value + $number}]
     }
@@ -193,7 +203,7 @@ proc ::lissomdrive::size::evaluate {sizes points} {
                 # a design too weak for OUT to settle holds no row
                 set figures {}
             } else {
-                set figures [calibrate $figures [dict get $state calibration]]
+                set figures [calibrate $figures [dict get $state calibration] $point]
             }
             dict set state memo $key $point $figures
             dict incr state predictions

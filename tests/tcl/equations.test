@@ -147,6 +147,12 @@ test pg_cycle_settled {equal halves reduce to k V5 / (1 + a)} -body {
     }
 } -result {1 1 1 1 1}
 
+test pg_cycle_long_tau {tau of 3 us, where each round contracts by 0.973 only} -body {
+    # a = exp(-41.6667 ns / 3 us) = 0.986207: x2 = 3.5 / 1.986207 = 1.762153
+    set pg [pg_cycle $linear 1 300e-15 20e-15 0 5 10 10 3e-6 41.6667e-9 41.6667e-9 0 10]
+    near [dict get $pg x2] 1.762153 1e-5
+} -result 1
+
 test pg_cycle_r1_on_v5 {pg's mean at V5 (DR-18)} -body {
     # the same cycle about voff = VHV - V5 = 5 V
     set pg [pg_cycle $linear 1 300e-15 20e-15 0 5 10 5 0.32e-6 41.6667e-9 41.6667e-9 0 10]

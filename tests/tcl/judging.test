@@ -110,7 +110,16 @@ test compare_calibration {a factor for relative kinds, an offset for departures}
     }
     set calibration [::lissomdrive::compare::calibration $comparison]
     list [dict get $calibration rise_ns] [dict get $calibration duty_pct]
-} -result {{factor 1.0500} {offset -0.2000}}
+} -result {{factor 1.0500 at {tt_27 1.0500}} {offset -0.2000 at {tt_27 -0.2000}}}
+
+test compare_calibration_points {each point's own factor beside the nominal one} -body {
+    set comparison [dict create]
+    foreach {kind name source mode tolerance words} $::lissomdrive::compare::kinds {
+        dict set comparison $kind tt_27 [dict create apart 0.01]
+        dict set comparison $kind sf_-20 [dict create apart 0.04]
+    }
+    dict get [::lissomdrive::compare::calibration $comparison] rise_ns
+} -result {factor 1.0100 at {tt_27 1.0100 sf_-20 1.0400}}
 
 # ---- planted faults as the layout would draw them ----
 

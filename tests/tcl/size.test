@@ -77,13 +77,25 @@ test calibrate_applies {a factor multiplies, an offset adds; the stress rows fol
         [format %.3f [dict get $out vgs_peak_v]] [format %.3f [dict get $out powerup_vgs_peak_v]]
 } -result {4.400 48.500 5.500 5.100}
 
+test calibrate_at_point {a point's own factor where the calibration has one, the nominal elsewhere} -body {
+    set figures {rise_ns 4.0 vgs_pmos_peak_v 4.0 vgs_nmos_peak_v 5.0 powerup_pmos_peak_v 4.0}
+    set calibration {rise_ns {factor 1.01 at {tt_27 1.01 sf_-20 1.04}}}
+    lmap point {sf_-20 tt_27 ff_85 {}} {
+        format %.2f [dict get [::lissomdrive::size::calibrate $figures $calibration $point] rise_ns]
+    }
+} -result {4.16 4.04 4.04 4.04}
+
+test calibration_points_garbled {a point's factor that is not a number} -body {
+    tool_error { ::lissomdrive::size::read_calibration [file join $cases garbled_point.tcl] }
+} -match glob -result {calibration rise_ns in * at sf_-20 '1.0x' is not a number}
+
 test calibration_missing {a calibration file that is not there} -body {
     tool_error { ::lissomdrive::size::read_calibration [file join $cases nofile.tcl] }
 } -match glob -result {* is missing}
 
 test calibration_garbled {an entry that is neither a factor nor an offset} -body {
     tool_error { ::lissomdrive::size::read_calibration [file join $cases garbled.tcl] }
-} -match glob -result {calibration swing_vpp in * is not {factor F} or {offset O}}
+} -match glob -result {calibration swing_vpp in * is not {factor F at {POINT F ...}} or {offset O at {...}}}
 
 test calibration_short {a figure the search needs is absent} -body {
     tool_error { ::lissomdrive::size::read_calibration [file join $cases short.tcl] }

@@ -10,11 +10,12 @@ Weaknesses found by reasoning, with no failing case written yet:
 
 | weakness | what could go wrong | what would mend it |
 |---|---|---|
-| tau_max is a constant in driver_burst and driver_powerup (0.45 us, from doc/driver.md section 2, row 5) | a resize that lengthens tau (larger R1 or C1) shortens the burst's two-tau stop and the power-up wait below what the plan asks, and no check says so | the sizing tool writes tau_max beside the sizes, and a test compares it with R1 (C1 + C_g,eff) of the built netlist |
 | driver_drive's k_ratio reads pg 5 ns after the clock falls | the droop of those 6 ns lowers k by about 1 % at tau = 0.31 us; a much smaller tau would lower it more | read the droop-free step by fitting pg's decay, or report k at its cycle-start level |
 | the shooting is compared with a plain transient only at tt, 27 degC | a corner where the shooting converges to a wrong state would pass | a plain run at the corner of each row's worst figure |
 | ld_ls5's delays in the device tables come from its schematic, without the cell's own wiring (34 fF extracted) | the tool's ld_ls5 delays read 12 to 33 % short and its duty 0.16 to 0.36 points high (doc/sizing.md, run C1); a larger shifter would be misjudged by more | characterise ld_ls5 with an estimate of its wiring, or from its extracted netlist once the search draws it |
-| the wiring capacitance in lissomdrive/predict.tcl is the extraction of today's layout | a search that moves C1, R1 or the devices keeps today's wiring, which the next layout will not have | fit the wiring to the drawn cells' sizes, as the area table will be |
+| the wiring capacitance in lissomdrive/predict.tcl is the extraction of the first cut's layout (commit 645d549) | the search weighs every candidate with that wiring, though each draws its own (the chosen design's ld_driver extracts 90.7 fF of wiring in run 10) | fit the wiring to the drawn cells' sizes, as the area table is |
+| the search's calibration is taken at tt, 27 degC only | a figure whose prediction error differs across the points is held by the margin alone (rise read 2.8 % over the prediction at sf, -20 degC and 0.9 % at tt, 27 degC in run 10) | calibrate each figure at its worst point as well, or widen that figure's margin by its spread |
+| the drawable rule for ld_driver (lissomdrive/area.tcl) rests on the three drivers that run A1 could not draw | a PMOS with another finger count than 4 or 8 may put the inverter's PG at another place than the rule's straight line, so a design the rule passes might not draw | read the PG feed's place from the drawn inverters of make area |
 | the device tables hold ld_ls5 at the corners' V5 of 5 V | `predict --v5 4.5` takes ld_ls5's delays and overshoot at 5 V | characterise ld_ls5 at the V5 asked for, and key the tables by it |
 | the power-up equation lags pg by k tau alone | the VHV ramp's stress reads 8 % low against extraction, since pg's wiring to ground and the off PMOS's gate-to-drain charge do not follow VHV | add those charges to the ramp's lag |
 | the tool's OUT has no gate-to-drain feedthrough | it predicts a swing of 10.00 V everywhere, against 10.05 to 10.06 V extracted; a design whose swing is set by the edges' feedthrough would be misjudged | add the NMOS's and PMOS's gate-to-drain charge to OUT's equation |
