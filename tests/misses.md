@@ -14,7 +14,7 @@ Weaknesses found by reasoning, with no failing case written yet:
 | the shooting is compared with a plain transient only at tt, 27 degC | a corner where the shooting converges to a wrong state would pass | a plain run at the corner of each row's worst figure |
 | ld_ls5's delays in the device tables come from its schematic, without the cell's own wiring (34 fF extracted) | the tool's ld_ls5 delays read 12 to 33 % short and its duty 0.16 to 0.36 points high (doc/sizing.md, run C1); a larger shifter would be misjudged by more | characterise ld_ls5 with an estimate of its wiring, or from its extracted netlist once the search draws it |
 | the wiring capacitance in lissomdrive/predict.tcl is the extraction of the first cut's layout (commit 645d549) | the search weighs every candidate with that wiring, though each draws its own (the chosen design's ld_driver extracts 90.7 fF of wiring in run 10) | fit the wiring to the drawn cells' sizes, as the area table is |
-| the search's calibration is taken at tt, 27 degC only | a figure whose prediction error differs across the points is held by the margin alone (rise read 2.8 % over the prediction at sf, -20 degC and 0.9 % at tt, 27 degC in run 10) | calibrate each figure at its worst point as well, or widen that figure's margin by its spread |
+| the search's calibration at each point comes from the last signoff run, of the design before | a resize moves the prediction's error at a point too (rise's at sf, -20 degC went from 2.8 % in run 10 to 3.8 % in run 11 as the PMOS grew by 2 um), and only the margin holds that | iterate the search and the sign-off until the sizes stop moving, or fit the error against the sizes |
 | the drawable rule for ld_driver (lissomdrive/area.tcl) rests on the three drivers that run A1 could not draw | a PMOS with another finger count than 4 or 8 may put the inverter's PG at another place than the rule's straight line, so a design the rule passes might not draw | read the PG feed's place from the drawn inverters of make area |
 | the device tables hold ld_ls5 at the corners' V5 of 5 V | `predict --v5 4.5` takes ld_ls5's delays and overshoot at 5 V | characterise ld_ls5 at the V5 asked for, and key the tables by it |
 | the power-up equation lags pg by k tau alone | the VHV ramp's stress reads 8 % low against extraction, since pg's wiring to ground and the off PMOS's gate-to-drain charge do not follow VHV | add those charges to the ramp's lag |
