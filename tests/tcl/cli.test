@@ -336,6 +336,18 @@ test cli_unparsed_line {an ngspice run that prints 'ld: done = 1x', and no table
     check unparsed_line $repository
 } -result {}
 
+# ---- size: an input that no drawn size can meet ----
+
+test cli_size_unmet {size --cload 5p names the row it cannot hold and its best figure, and writes nothing} -body {
+    set folder [run_folder $repository size_unmet]
+    set root $repository
+    set result [run_tool $root $folder {} [list size --config [file join $root signoff channel.toml] \
+        --calibration [file join $root design calibration.tcl] --area [file join $root design area.tcl] \
+        --tables $shared_tables -j 8 --cload 5p --sizes [file join $folder sizes.tcl]]]
+    list [stops_with $result {no size in the search's ranges holds driver_rise: best rise_ns * at *, held at most 4.25 (limit 5)}] \
+        [glob -nocomplain -directory $folder sizes.tcl*]
+} -result {{} {}}
+
 # ---- 8: compare's inputs ----
 
 # The case files as they are give a comparison, so each case below fails on its one
