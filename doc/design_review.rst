@@ -62,11 +62,12 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - The sizing tool predicts each fault's rows, and the fault runs confirm or refute it.
        A fault that survives is a listed miss, never a reason to weaken the design.
-     - ``lissomdrive predict --fault c1_quarter`` predicts rise to fail (10.7 ns) and swing
-       to pass (9.83 V, both at ss, -20 degC), so the swing entry is expected to be a miss
-       (doc/sizing.md). The fault runs are not written yet.
-     - predicted, open (lissomdrive:size:fault_prediction,
-       lissomdrive:fault:c1_quarter_swing)
+     - With the first cut, ``lissomdrive predict --fault c1_quarter`` predicted rise to fail
+       (10.7 ns) and swing to pass (9.83 V, both at ss, -20 degC). With the searched sizes
+       (C1 206 fF, k 0.76) it predicts swing 8.64 V and rise 41.67 ns, both failing at ss,
+       -20 degC (doc/sizing.md, run P5). The search was not steered to this: its objective
+       is area and current. The fault runs are not written yet.
+     - predicted caught, open (lissomdrive:fault:c1_quarter_swing)
    * - DR-5
      - PMOS gate-to-drain overstress on every cycle, seen by no row
      - pg's cycle mean is VHV, so while OUT is low pg sits near 12 V, about 12 V gate to
@@ -205,8 +206,10 @@ touches neither the chip nor sign-off's verdict.
      - vgs_pos_peak_v in lissomdrive/equations.tcl, tested against the end-of-half value
        (equations.test, vgs_pos_peak). ``predict`` reports the integrated peak, 2.25 V at
        tt, 27 degC against driver_drive's 2.16 V, and within 4 % at all 15 points
-       (doc/sizing.md, run C1). The search and its bounds are not built yet.
-     - covered in the equations, open for the search
+       (doc/sizing.md, run C1). ``lissomdrive size`` holds the droop at 15 % and the
+       positive Vgs at 4.75 V (size.test, held_limits and excess_just_past). The droop
+       sets R1 of the chosen design, 14.96 %, with 2.21 V of positive Vgs (run Z4).
+     - covered
    * - DR-15
      - Search margins were smaller than the accepted prediction error
      - Margin 15 % and compare tolerance 20 %, while the fall equation reads 18 % low, so a
@@ -216,9 +219,13 @@ touches neither the chip nor sign-off's verdict.
        tolerance of 10 % after calibration.
      - ``lissomdrive compare`` writes design/calibration.tcl and fails CI (``--strict``)
        when swing, rise, fall, duty, current, k or the PMOS's first-cycle stress is outside
-       its tolerance at tt, 27 degC. Before calibration, fall reads 1.8 % high and rise
-       0.5 % high (run C1). The search's margins are not built yet.
-     - covered for the comparison, open for the search
+       its tolerance at tt, 27 degC. ``lissomdrive size`` holds rise, fall and current 15 %
+       inside their limits (size.test, held_limits). The plan's calibration at tt alone
+       left rise 13 % inside its limit in run 10, as rise's error was 2.8 % at sf,
+       -20 degC and 0.9 % at tt. So compare writes each point's factor too, and the search
+       takes the point's own (judging.test, compare_calibration_points; size.test,
+       calibrate_at_point). Every row of run 13 is inside its margin.
+     - covered
    * - DR-16
      - A relative compare cannot catch a swapped sense or a factor of 2 near a fixed value
      - Duty with the skew's sign swapped predicts 51.66 % against 48.70 %, 6 % apart. The
@@ -240,8 +247,9 @@ touches neither the chip nor sign-off's verdict.
      - In the plan, OUT integrated over the half period with the decaying drive from the
        DC tables, and swing as high minus low level.
      - out_cycle and half_period in lissomdrive/equations.tcl (equations.test, out_rise,
-       out_fall, out_swing, out_never_reaches). C1 / 4 is predicted to swing 9.83 V at its
-       weakest point (doc/sizing.md).
+       out_fall, out_swing, out_never_reaches). C1 / 4 was predicted to swing 9.83 V at its
+       weakest point with the first cut, and 8.64 V with the searched sizes (doc/sizing.md,
+       runs P2 and P5).
      - covered
    * - DR-18
      - R1 on V5 was predicted with equations that assume pg's mean is VHV

@@ -470,6 +470,8 @@ proc ::lissomdrive::size::least_r1 {sizes} {
         lassign [group_excess $sizes r1] worst name point
         set figures [dict get [evaluate $sizes [list $point]] $point]
         if {![dict size $figures]} { return {} }
+        # R1 is sized by the droop; the positive Vgs only ever asks for more
+        if {$name ne "droop" && $worst <= 0} { return $sizes }
         set passive [dict get $state tables $point passive]
         set ohm [expr {1e3 * [dict get $figures r1_kohm]}]
         if {$name eq "droop"} {
@@ -479,7 +481,7 @@ proc ::lissomdrive::size::least_r1 {sizes} {
             set tau_held [expr {-$half / log(1.0 - $droop_max_pct / 100.0)}]
             set target [expr {$ohm * $tau_held / $tau}]
         } else {
-            set target [expr {$ohm * (1.0 + max($worst, 0.0) + 0.02)}]
+            set target [expr {$ohm * (1.0 + $worst + 0.02)}]
         }
         # only grow R1 while it does not hold; shrink it to the target when it does
         set trial [pick_r1 $sizes $target $passive]
@@ -630,7 +632,6 @@ proc ::lissomdrive::size::search {tables start inputs calibration area config ma
         set design [lindex $best 0]
         set missed [verify $design]
         if {![llength $missed]} {
-            dict set state best $design
             return [list $design [evaluate $design [dict keys $tables]]]
         }
         # a new worst point: search again with it watched

@@ -2,7 +2,9 @@
 
 The driver of one channel, as architecture section 1 draws it: ld_driver = ld_ls5 +
 ld_rc_shifter + ld_hv_inverter. Sizes are in design/sizes.tcl (names below are its
-variables); the sizing is in doc/driver.md. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
+variables), which `lissomdrive size` writes (doc/sizing.md); the first cut is in
+doc/driver.md. `lissomdrive schematic` writes the sizes into the schematics of
+ld_hv_inverter, ld_rc_shifter and ld_ls5. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
 __pfet_g5v0d10v5 (thick oxide); the 1.8 V input inverter is thick oxide too, so that each
 cell is one HV region and no thin gate sees 5 V.
 

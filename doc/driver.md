@@ -1,7 +1,9 @@
 # lissomdrive: the driver's first-cut sizing
 
-The hand sizing behind design/sizes.tcl, by the equations of architecture section 2, with
-the figure that the extracted bench gives beside each. Device figures come from the
+The hand sizing that design/sizes.tcl held until the sizing tool wrote it (kept as
+tests/cases/first_cut_sizes.tcl), by the equations of architecture section 2, with the
+figure that the extracted bench gives beside each. doc/sizing.md describes the search
+that replaced it. Device figures come from the
 hand-sizing deck benches/sizing/device_data.sp at commit 645d549 (the kit's tt models at
 27 degC); `lissomdrive devices` has since replaced that deck, and doc/sizing.md sets the
 tool's predictions at all 15 points beside extraction. Extracted figures come from the run
@@ -40,7 +42,7 @@ R1 four res_xhigh_po_0p35 of 28 um in series; ld_ls5 as in design/sizes.tcl.
 | 2 | coupling ratio | k = C1 / (C1 + C_g,eff + C_p) | 0.792 | 0.769 (k_ratio: pg's step over clk5's, 1 ns before to 5 ns after the clock falls) | -2.9 % |
 | 3 | first-edge ratio | k_edge = C1 / (C1 + C_g,edge + C_p) | 0.840 | - | |
 | 4 | time constant | tau = R1 (C1 + C_g,eff + C_p) | 0.308 us | - | |
-| 5 | largest tau | ff (R + 15 %, C1 + 11.5 %) at -20 degC (R + 11.8 %) | 0.431 us | - (the benches use tau_max = 0.45 us) | |
+| 5 | largest tau | ff (R + 15 %, C1 + 11.5 %) at -20 degC (R + 11.8 %) | 0.431 us | - (the first-cut benches used 0.45 us; they now take tau_max from design/sizes.tcl) | |
 | 6 | half-period droop | d = 1 - exp(-T / (2 tau)) | 12.7 % | - | |
 | 7 | settled PMOS drive | V_sg,on = k V5 / (1 + exp(-T / (2 tau))) | 2.11 V at the edge, 1.85 V at the half period's end | 2.06 V (vsg_on_v, 5 ns after the edge); 2.30 V peak before Miller | -2.7 % |
 | 8 | PMOS overshoot | V_gs,off = k V5 - V_sg,on; V_gd = VHV + V_gs,off | 1.85 V; 11.85 V | 2.16 V (vgs_pos_peak_v); 12.00 V (vgd_peak_v) | +17 %; +1.3 % |

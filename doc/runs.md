@@ -15,6 +15,10 @@ extracted channel; the whole `signoff run` inside CI's 60 minutes on 2 cores.
 | 7 | `.ci/run` on a clean clone with an empty HOME (run E of doc/driver.md): tests, build, check-shooting, whole signoff run | e08fae4 | 8 | 150 s |
 | 8 | `.ci/run` on a clean clone with an empty HOME: as run 7, plus the tool's tcltests (building the tt at 27 degC table), `lissomdrive reference` and `lissomdrive compare --strict` (building the other 14 tables) | 9dad889 | 8 | 6 min 45 s |
 | 9 | the same under `taskset -c 0,1`, where `nproc` gives 2 and make's JOBS follows it | 6ab1253 | 2 | 16 min 28 s |
+| 10 | `make signoff` with the first sizes of the search (run Z1): PMOS 4 x 9.5 um, C1 9 um | 08e0a5a | 8 | spec check 233 s |
+| 11 | the same with the sizes of run Z2 (PMOS 4 x 10 um) | d06f9b1 | 8 | spec check 218 s |
+| 12 | the same with the sizes of run Z3 (PMOS 3 x 10 um, C1 10.5 um) | 47cb6ef | 8 | spec check 206 s |
+| 13 | the same with the sizes of run Z4 (C1 10 um, R1 6 x 26 um), the sizes of design/sizes.tcl | 957707c | 8 | spec check 217 s |
 
 Each time includes signoff's own work for that run (copying the extracted netlist and the
 models header); runs 1-3 are one point each of the 15 that each row runs.
@@ -41,3 +45,42 @@ times from `/usr/bin/time` with nothing else running.
 | P4 | `predict --fault r1_to_5v` at commit 67de774, where the first edge starts from OUT's settled low level; OUT's levels take many damped rounds at each point | 1 | 76.6 s | stress 9.03 V (78.1 s and 9.11 V at c063b35) |
 | T1 | `tclsh tests/tcl/all.tcl`, tables built (118 tcltests; predict.test builds tt at 27 degC three times) | 8 | 50.0 s | |
 | C1 | `compare` of run 8's report (commit 9dad889), tables built | 1 | 9.5 s | the generated part of doc/sizing.md, design/calibration.tcl |
+
+Runs of the search and the area table. Times are wall-clock with nothing else running,
+unless the row says otherwise.
+
+| run | command | commit | cores | time | what it gave |
+|---|---|---|---|---|---|
+| A1 | `make area` (210 Magic processes) | 67990e5 with the area table's scripts | 8 | 16.2 s | design/area.tcl (47.6 s with JOBS=2) |
+| S1 | the three written schematics and the drawn ones netlisted by scripts/netlist.sh, first cut's sizes | 67990e5 with lissomdrive/schematic.tcl | 1 | | the same netlists apart from comment lines |
+| Z1 | `lissomdrive size -j 8`, calibration of run 8 (tt only) | the tool of 08e0a5a | 8 | 82.5 s | 147 candidates, 409 point predictions; the sizes of run 10 |
+| Z2 | the same, calibration of run 10 | d06f9b1 | 8 | 91.3 s | the sizes of run 11 |
+| Z3 | the same, each point's calibration of run 11 | 47cb6ef | 8 | 172.9 s | 398 candidates, 1567 point predictions; the sizes of run 12 |
+| Z4 | the same, calibration of run 12 | 47cb6ef | 8 | not timed | 172 candidates; the sizes of run 13 |
+| Z5 | `lissomdrive size -j 8 --sweep`, calibration of run 13 | 5c8bb9f | 8 | 66.2 s | the sizes of run 13 again, and C1 against the figures |
+| Z6 | `lissomdrive size -j 8 --fus 15e6`, calibration of run 13 | 5c8bb9f | 8 | 74.2 s | the 15 MHz design |
+| Z7 | `lissomdrive size -j 8 --fus 1e6` | the same | 8 | 148.7 s | the 1 MHz design |
+| Z8 | `lissomdrive size -j 8 --cload 5p` | the same | 8 | 14.0 s | exit 1, driver_rise cannot be held |
+| P5 | `lissomdrive predict --fault c1_quarter`, design/sizes.tcl, three P runs at once | the same | 1 | 13.0 s | |
+| P6 | `lissomdrive predict --fault pmos_half_width` | the same | 1 | 6.6 s | |
+| P7 | `lissomdrive predict --fault r1_to_5v` | the same | 1 | 39.7 s | |
+| G1 | `make check-generated JOBS=8` | 5c8bb9f | 8 | 63.2 s | the four files as the tool writes them; the planted patch fails |
+
+## Crossings
+
+Before the driver's corners count as closed, we ran its shortest benches once at the
+crossings that the locked corners leave out (signoff/crossings.toml), on the extracted
+ld_driver of run 13, at 12 MHz, one point each with `signoff sim`. Slow and cold is the
+locked ss point at -20 degC already, and is run again here for the row.
+
+| run | bench | crossing | process, vdd, temp, R and C | figures | rows |
+|---|---|---|---|---|---|
+| X1 | driver_drive | slow and cold | ss, 1.62 V, -20 degC, low | swing 10.03 V, rise 3.89 ns, fall 3.20 ns, duty 48.71 %, 123.9 uA, k 0.742 | met, inside every margin |
+| X2 | driver_drive | fast and hot at the low logic supply | ff, 1.62 V, 85 degC, high | swing 10.04 V, rise 3.26 ns, fall 3.62 ns, duty 49.42 %, 124.1 uA, k 0.777 | met, inside every margin |
+| X3 | driver_drive | slow devices against high R and C | ss, 1.62 V, 85 degC, high | swing 10.04 V, rise 3.98 ns, fall 3.93 ns, duty 48.98 %, 124.0 uA, k 0.791 | met, inside every margin |
+| X4 | driver_drive | fast devices against low R and C | ff, 1.98 V, -20 degC, low | swing 10.04 V, rise 3.20 ns, fall 2.97 ns, duty 49.50 %, 123.9 uA, k 0.721 | met, inside every margin |
+| X5 | driver_burst | fast devices against low R and C | as X4 | stress 5.068 V (NMOS), PMOS 3.88 V, positive Vgs 2.16 V, gate to drain 11.86 V, C1 8.31 V | met |
+| X6 | driver_burst | slow devices against high R and C | as X3 | stress 5.068 V (NMOS), PMOS 4.09 V, positive Vgs 2.02 V, gate to drain 11.79 V, C1 7.96 V | met |
+
+No crossing broke a bench or missed a row, so no case was added to the rows.
+

@@ -1,11 +1,10 @@
 # lissomdrive: the sizing tool
 
-The tool predicts every row of the driver from the kit's own device data, so that we can
-size the channel from f_US, VHV, V5 and C_load with every equation in code. This page
-describes what it measures, the equations it solves, the reference check, its predictions
-for today's sizes and for the planted faults, and how those predictions sit beside
-signoff's extracted figures. The sizes themselves are still the first cut of
-doc/driver.md, and the search that will choose them is the next step.
+The tool sizes the driver from f_US, VHV, V5 and C_load, with every equation in code and
+every device figure measured with ngspice on the kit's own models. This page describes
+what it measures, the equations it solves, the reference check, the search that chose
+design/sizes.tcl, the schematics it writes, its predictions for the planted faults, and
+how its predictions sit beside signoff's extracted figures.
 
 Runs named here are listed in doc/runs.md with their commit.
 
@@ -16,11 +15,15 @@ Runs named here are listed in doc/runs.md with their commit.
 | `lissomdrive devices [-j N] [--force]` | ngspice runs of the kit's models at the 15 locked points (5 corners at -20, 27 and 85 degC), one thread a run, N at once | build/devices/CORNER_TEMP.tcl, one Tcl dict a point |
 | `lissomdrive reference` | the 400 fF / 800 kOhm high-pass by the equation and by an AC run of the kit devices that give those values | nothing; exit 1 past 5 % |
 | `lissomdrive predict [--sizes FILE] [--fault NAME]` | every driver row at the 15 points, its worst point, and the stress figures no row holds | a table on stdout |
-| `lissomdrive compare [REPORT]` | the predictions beside the figures of a signoff run | the generated part of this page, design/calibration.tcl |
+| `lissomdrive size [--margin M] [--sweep]` | the least-area sizes that hold every row with margin, on calibrated predictions, and with `--sweep` C1 against the figures | design/sizes.tcl (the file named by `--sizes`) |
+| `lissomdrive schematic [--out FOLDER]` | the sizes of design/sizes.tcl in the driver's schematics | xschem/ld_hv_inverter.sch, ld_rc_shifter.sch, ld_ls5.sch |
+| `lissomdrive compare [REPORT]` | the predictions beside the figures of a signoff run, and each cell's drawn area beside the area table | the generated part of this page, design/calibration.tcl |
+| `make area` | Magic draws the cells over the search's ranges, and fits their sizes | design/area.tcl |
 
 Every command takes `--kit` (only sky130), `--config` (signoff/channel.toml, for the
 corners and the rows' limits), `--sizes` (design/sizes.tcl) and `--tables` (build/devices).
-`predict` also takes `--fus`, `--vhv`, `--v5` and `--cload` (12e6, 10, 5 and 1p by default).
+`predict` and `size` also take `--fus`, `--vhv`, `--v5` and `--cload` (12e6, 10, 5 and 1p
+by default), and `size` and `compare` take `--calibration` and `--area`.
 
 ## Device data
 
@@ -116,44 +119,252 @@ The 0.4 % that remains is the resistor's own capacitance to its substrate, which
 model puts at its ends. The same deck with an ideal 800 kOhm in place of the kit resistor
 (run R2) gives 497.4 kHz and a passband gain of 1.000, against 0.996 with it.
 
-## Today's sizes, predicted
+## The first cut, predicted
 
-`lissomdrive predict` (run P1), design/sizes.tcl at f_US 12 MHz, VHV 10 V, V5 5 V, 1 pF:
+Before the search, design/sizes.tcl held the first cut of doc/driver.md, kept now as
+tests/cases/first_cut_sizes.tcl for the tests. `lissomdrive predict` on it (run P1) gave
+rise 3.06 ns (sf, 85 degC), fall 1.79 ns (ss, 85 degC), duty 48.56 % (ss, -20 degC),
+125.1 uA and a stress row of 5.07 V, and tau_max of 0.411 us. Run C1 set those figures
+beside the first cut's extraction (run 8), and this page's calibration began there.
 
-| row | worst | at | limit |
+## The search
+
+`lissomdrive size` chooses the driver's PMOS and NMOS (finger width and count), C1's side
+and R1's segments (count and length). ld_ls5 is a fixed cell, whose sizes the search
+carries through. The search holds each driver row at its worst point inside its limit by
+the margins below, on calibrated predictions, and among the designs that do so it takes
+the least drawn area of ld_driver, then the least 10 V current.
+
+| row or bound | limit | held at | margin |
 |---|---|---|---|
-| driver_swing | 10.00 V | every point alike | at least 9.5 V |
-| driver_rise | 3.06 ns | sf, 85 degC | at most 5 ns |
-| driver_fall | 1.79 ns | ss, 85 degC | at most 5 ns |
-| driver_duty | 48.56 % | ss, -20 degC | 46 to 54 % |
-| driver_current | 125.1 uA | sf, 85 degC | at most 250 uA |
-| driver_stress | 5.068 V | fs, -20 degC | at most 5.25 V |
-| driver_stress_powerup | 5.068 V | fs, -20 degC | at most 5.25 V |
+| driver_swing | at least 9.5 V | at least 9.65 V | 0.15 V, 1.5 times its compare tolerance |
+| driver_rise, driver_fall | at most 5 ns | at most 4.25 ns | 15 % of the limit |
+| driver_duty | 46 to 54 % | 48 to 52 % | a quarter of the band from either edge |
+| driver_current | at most 250 uA | at most 212.5 uA | 15 % of the limit |
+| the PMOS's share of driver_stress and driver_stress_powerup | at most 5.25 V | at most 4.75 V | 0.5 V |
+| the NMOS's share of the same rows | at most 5.25 V | at most 5.25 V | none, as V5 and clk5's overshoot set it and no size moves it |
+| half-period droop | | at most 15 % | the plan's bound (DR-14) |
+| the PMOS's positive Vgs | | at most 4.75 V | held as the negative one, since it stresses the same gate |
 
-The stress the specification does not list peaks at 12.05 V gate to drain and 2.26 V of
-positive Vgs (both ff, -20 degC), and 8.24 V across C1 (ss, 85 degC). tau_max is 0.411 us
-at ff, -20 degC. The driver's benches still use 0.45 us until the tool writes tau_max into
-design/sizes.tcl (tests/misses.md).
+`--margin M` multiplies every margin, so `--margin 0` holds the limits themselves. The
+held values are tested in size.test.
+
+The sizes move in the steps that the generators draw. Each range is the range that
+`make area` drew.
+
+| size | range | step |
+|---|---|---|
+| PMOS finger width, count | 4 to 10 um, 1 to 8 | 0.5 um, 1 |
+| NMOS finger width, count | 2 to 8 um, 1 to 4 | 0.5 um, 1 |
+| C1's side (square) | 6 to 24 um | 0.5 um |
+| R1's segments, length | 2 to 8, 10 to 60 um | 1, 0.5 um |
+
+For one side of C1 the search goes round three steps until none moves. First R1 takes the
+least resistance that holds the droop, scaled from tau at the droop's worst point. Then the
+PMOS takes the least width that holds swing, rise, the low side of duty and its stress, and
+the NMOS the least width that holds fall and the high side of duty. Each width comes from
+tcllib's regula falsi between a width that holds and one that does not, with the device as
+one finger of that width. The width is then drawn as the fingers that give the least area.
+tcllib's bounded minimiser (math::optimize::min_bound_1d) then takes C1's side, and the
+drawn sides either side of its answer are tried too, since the area is a staircase in the
+side.
+
+Each step predicts only at the worst points of the rows it holds, as the last design that
+was checked everywhere had them. The chosen design is then predicted at all 15 points. A
+row whose worst point has moved joins its list, and the search runs again. Predictions are
+spread over `-j` worker processes (tclsh on pipes, each with the device tables loaded) and
+kept, so that no design is predicted twice at one point. A design too weak for OUT to
+settle counts as failing every row.
+
+Every prediction is calibrated first. design/calibration.tcl holds, for each figure, the
+extracted over predicted ratio (or the difference, for a departure) at every point of the
+last signoff run, and the search uses the point's own. The plan took the ratio at tt,
+27 degC alone. In run 10 that left rise 2.8 % short at sf, -20 degC, where tt read 0.9 %,
+and in run 11 the resized driver extracted 4.32 ns there against a held 4.25 ns. So
+compare now writes every point, and the search takes each point's own ratio (DR-15).
+
+An input that no drawn size can meet stops the tool with the row and its best figure, and
+writes nothing. For example, `lissomdrive size --cload 5p` (run Z8, 14 s) stops with
+`no size in the search's ranges holds driver_rise: best rise_ns 6.525 at sf_85, held at
+most 4.25 (limit 5)`, the figure of the best side it tried with eight 10 um PMOS fingers.
+cli.test runs the same case.
+
+## Area
+
+The search weighs each design by the area Magic draws for it. `make area` (run A1, 16 s on
+8 cores) draws ld_hv_inverter and ld_rc_shifter for 197 sizes across the search's ranges,
+each in a Magic process and a folder of its own under build/area/, and ld_driver for twelve
+of them. It fits each cell's width and height to closed forms in the device sizes, and
+writes them to design/area.tcl with every drawn point and its residual. Every drawn point
+lies on the forms.
+
+| cell | width (um) | height (um) |
+|---|---|---|
+| ld_hv_inverter | 7.28 + 0.79 (mp_m + mn_m) | the larger of 5.62 + mp_w and 4.68 + mn_w |
+| ld_rc_shifter | the larger of 1.86 + c1_w and 5.82 + r1_l | 4.68 + c1_l + 0.83 r1_n |
+| ld_ls5 | 20.37 | 15.775 |
+| ld_driver | the larger of the shifter's, and ld_ls5, the 0.8 um channel and the inverter side by side | the shifter, the 0.3 um gap and the taller of ld_ls5 and the inverter |
+
+So the inverter never sets ld_driver's height inside the ranges, and a shorter R1 buys
+height only while the top row is wider than the shifter. For example, the first cut's
+33.82 by 36.08 um comes out as the shifter's 33.82 um (R1's 28 um segments) by
+20.00 + 0.3 + 15.775 um.
+
+ld_driver.tcl cannot draw every design. Three of run A1's drivers stopped because the
+inverter's PG fell outside the shifter's PG row, which runs under R1's ring only. The
+search therefore takes only designs whose PG feed (25.395 um from ld_driver's left edge at
+4 PMOS fingers, 0.395 um more a finger) lands 0.3 um inside that row, and it lengthens R1's
+segments where that needs it. tests/misses.md lists that the rule rests on three points.
+
+## The chosen design
+
+`lissomdrive size` at 12 MHz, 10 V, 5 V and 1 pF chose these sizes (run Z4), and they are
+design/sizes.tcl, laid out and signed off in run 13.
+
+| part | first cut (doc/driver.md) | chosen |
+|---|---|---|
+| PMOS | 4 fingers of 10 um (40 um) | 3 fingers of 10 um (30 um) |
+| NMOS | 2 fingers of 4 um (8 um) | 1 finger of 3.5 um |
+| C1 | 12 x 12 um, 295 fF | 10 x 10 um, 206 fF |
+| R1 | 4 segments of 28 um, 825 kOhm | 6 segments of 26 um, 1143 kOhm |
+| tau_max | 0.411 us (ff, -20 degC) | 0.416 us (ff, -20 degC) |
+| ld_driver | 33.82 x 36.08 um, 1220 um2 | 31.82 x 35.73 um, 1137 um2 |
+
+Each row at its worst point, as the search that chose these sizes predicted it (run Z4,
+calibrated by run 12) and as run 13 extracted it:
+
+| row or bound | held at | predicted (run Z4) | at | extracted (run 13) | at |
+|---|---|---|---|---|---|
+| driver_swing | at least 9.65 V | 9.96 V | fs, 27 degC | 10.03 V | ss, -20 degC |
+| driver_rise | at most 4.25 ns | 4.20 ns | sf, 85 degC | 4.23 ns | sf, 85 degC |
+| driver_fall | at most 4.25 ns | 3.93 ns | ss, 85 degC | 3.93 ns | ss, 85 degC |
+| driver_duty | 48 to 52 % | 48.72 % | ss, -20 degC | 48.71 % | ss, -20 degC |
+| driver_current | at most 212.5 uA | 124.1 uA | ff, 85 degC | 124.1 uA | ff, 85 degC |
+| driver_stress | at most 5.25 V | 5.08 V | fs, 27 degC | 5.08 V | fs, 27 degC |
+| its PMOS share | at most 4.75 V | 4.08 V | ff, -20 degC | 4.07 V | ff, -20 degC |
+| driver_stress_powerup | at most 5.25 V | 5.08 V | fs, 27 degC | 5.04 V | fs, 27 degC |
+| its PMOS share | at most 4.75 V | 4.16 V | tt, -20 degC | 4.15 V | tt, -20 degC |
+| droop | at most 15 % | 14.96 % | ss, 85 degC | no bench figure | |
+| positive Vgs | at most 4.75 V | 2.21 V | ff, -20 degC | 2.21 V | ff, -20 degC |
+
+Every row of run 13 is inside its limit by its margin. Rise sets the PMOS, the droop sets
+R1, fall sets the NMOS, and no stress bound comes near.
+
+The search did not arrive here at once. The first search used the calibration of the first
+cut's run at tt, 27 degC, and chose 4 fingers of 9.5 um with C1 of 9 um. Run 10 met every
+row but extracted rise 4.33 ns at sf, -20 degC, 13 % inside the limit, not 15 %. Its
+calibration moved the PMOS to 10 um fingers (run 11), which extracted 4.32 ns. A wider
+PMOS loads pg, so k fell from 0.670 to 0.658 and the drive with it. Calibrating at every
+point (see the search above) then chose C1 of 10.5 um with 3 fingers (run 12, 4.04 ns),
+and its calibration C1 of 10 um (run 13, 4.23 ns). The calibration of run 13 gives the
+same sizes again (run Z5), so the sizes and the calibration they came from are one pair.
+
+## C1 against the figures
+
+For the chosen PMOS, NMOS and R1 (1143 kOhm), `lissomdrive size --sweep` (run Z5) sets C1
+against the figures at their worst points. The 13.992 um row is the reference's 400 fF
+with R1 at 800 kOhm.
+
+| C1 side | C1 | k (tt, 27 degC) | droop | settled drive (least) | rise (worst) | PMOS stress | C1's area | ld_driver |
+|---|---|---|---|---|---|---|---|---|
+| 8 um | 133 fF | 0.669 | 19.3 % | 1.82 V | 5.15 ns | 3.76 V | 64 um2 | 1073 um2 |
+| 10 um, chosen | 206 fF | 0.758 | 15.0 % | 2.02 V | 4.23 ns | 4.07 V | 100 um2 | 1137 um2 |
+| 12 um | 295 fF | 0.818 | 11.7 % | 2.15 V | 3.79 ns | 4.28 V | 144 um2 | 1201 um2 |
+| 13.992 um, the reference | 400 fF | 0.860 | 13.1 % | 2.26 V | 3.45 ns | 4.42 V | 196 um2 | 1256 um2 |
+| 16 um | 522 fF | 0.890 | 7.5 % | 2.29 V | 3.41 ns | 4.53 V | 256 um2 | 1328 um2 |
+| 20 um | 812 fF | 0.929 | 5.2 % | 2.36 V | 3.24 ns | 4.65 V | 400 um2 | 1455 um2 |
+
+C1 sets k against the PMOS's gate and pg's wiring, and k sets the drive. Below 10 um the
+drive falls fast, and at 8 um the droop passes 15 % and rise passes the limit itself. Above it,
+each um of side costs about 32 um2 of ld_driver, while rise gains less and less, since k
+tends to 1. The PMOS's stress rises with k and reaches 4.65 V at 20 um, 0.1 V inside its
+bound. So 10 um is the least side the search found to hold rise with 30 um of PMOS, and
+the droop with an R1 that fits the shifter's width. A wider PMOS with a smaller C1 helps
+little, since its gate lowers k. From run 10 to run 11, 2 um more PMOS took rise from 4.33
+to 4.32 ns. The reference's 400 fF buys 0.8 ns of rise for 119 um2 of area.
+
+## Sizes and schematics written by the tool
+
+`lissomdrive size` writes design/sizes.tcl through a temporary file and a rename. Its first
+line names the command and its inputs, for example
+`lissomdrive size --fus 12e6 --vhv 10 --v5 5 --cload 1p --margin 1` from
+design/calibration.tcl (and the run that file comes from) and design/area.tcl. tau_max,
+the largest R1 (C1 + C_g,eff + C_p) over the 15 points, goes in as `tau_max_s`.
+scripts/sizes_spice.tcl turns it into build/sizes.spice, which signoff/channel.toml's
+`[spice] include` gives every bench, so driver_burst's stop of two tau and
+driver_powerup's wait of 5 tau follow the sizes.
+
+`lissomdrive schematic [--sizes FILE] [--out FOLDER]` writes the sizes into
+xschem/ld_hv_inverter.sch, ld_rc_shifter.sch and ld_ls5.sch, which are generated files
+from now on. We edit design/sizes.tcl or lissomdrive/schematic.tcl, not the schematics.
+The tool keeps each drawing as code with the first cut's coordinates, pins and labels, and
+draws R1 as one res_xhigh_po_0p35 instance a segment, in a column from VHV down to PG that
+grows upwards past four segments. Each value is written in one form, so 10.0 and 10 both
+give W=10, and a schematic whose text would not change is left alone. All three texts are
+made before any file is written, each through a temporary file and a rename. A sizes file
+that lacks a drawn size, does not load, gives a finger count or r1_n that is not a whole
+number, an r1_n below 2 or an r1_w other than 0.35 um stops the tool before any file
+changes. With the first cut's sizes the written schematics netlist exactly as the drawn
+ones did, apart from comment lines (run S1). The layout scripts read design/sizes.tcl as
+before, and LVS holds the two together.
+
+`make check-generated`, part of `make test`, runs the command on design/sizes.tcl's first
+line into build/generated/, writes the schematics from that copy, and fails when any of
+the four files differs from the committed one. tests/generated.sh then applies
+tests/cases/generated/pmos_one_finger_more.patch (the PMOS given one more finger) to a copy
+of the committed files and sees the same comparison fail.
 
 ## Planted faults, predicted
 
-`lissomdrive predict --fault NAME` (runs P2 to P4) plants each fault as the layout would
-draw it: c1_quarter halves both sides of C1 (a quarter of its area), pmos_half_width halves
-the PMOS's fingers, r1_to_5v returns R1 to V5.
+`lissomdrive predict --fault NAME` (runs P5 to P7, design/sizes.tcl) plants each fault as
+the layout would draw it. c1_quarter halves both sides of C1, a quarter of its area.
+pmos_half_width halves the PMOS's fingers in number, or in width when their number is odd,
+as the chosen 3 fingers are (3 of 5 um). r1_to_5v returns R1 to V5. Each of the five fault
+entries of signoff/pending, with the predicted figure at its worst point:
 
-| fault | predicted to fail | predicted to pass |
+| fault entry | row it must fail | predicted | at | caught |
+|---|---|---|---|---|
+| c1_quarter_swing | swing, at least 9.5 V | 8.64 V | ss, -20 degC | yes |
+| c1_quarter_rise | rise, at most 5 ns | 41.67 ns (OUT never reaches 90 %) | ss, -20 degC | yes |
+| r1_to_5v_current | current, at most 250 uA | 2168 uA | fs, -20 degC | yes |
+| r1_to_5v_stress | stress, at most 5.25 V | 8.99 V | ff, 27 degC | yes |
+| pmos_half_width_rise | rise, at most 5 ns | 7.11 ns | sf, 85 degC | yes |
+
+c1_quarter also fails fall (OUT's high level never reaches 90 %, so no fall is timed), and
+passes duty (46.92 %), current and stress. pmos_half_width passes every other row.
+r1_to_5v fails every row. The fault runs themselves are the next step, and they will
+confirm or refute each line.
+
+With the first cut (runs P2 to P4), c1_quarter was predicted to swing 9.83 V and pass the
+swing row, and pmos_half_width to fail rise by 0.1 ns only. Both are now predicted to be
+caught with room. We did not size for that. The search's objective is area and current,
+and the smaller C1 and PMOS leave the faulted driver weaker.
+
+## Other inputs
+
+`lissomdrive size --fus 15e6` (run Z6), the stretch frequency, keeps the devices and C1
+and shortens R1, since a 33 ns half needs less tau for the same droop. It is not laid out.
+
+| part or row | 12 MHz (run Z5) | 15 MHz (run Z6) |
 |---|---|---|
-| c1_quarter | rise 10.7 ns (ss, -20 degC) | swing 9.83 V (ss, -20 degC), fall, duty, current, stress |
-| pmos_half_width | rise 5.10 ns (sf, 85 degC), 2 % past the limit | swing, fall, duty, current, stress |
-| r1_to_5v | swing 3.29 V, rise and fall 41.67 ns (the half period), duty 100 %, current 3147 uA, stress 9.03 V | no row |
+| PMOS, NMOS | 3 x 10 um, 1 x 3.5 um | 3 x 10 um, 1 x 3.5 um |
+| C1 | 10 x 10 um | 10 x 10 um |
+| R1 | 6 x 26 um, 1143 kOhm | 5 x 25 um, 916 kOhm |
+| ld_driver | 31.82 x 35.73 um, 1137 um2 | 31.61 x 34.91 um, 1103 um2 |
+| rise (worst) | 4.23 ns, sf, 85 degC | 4.22 ns, sf, 85 degC |
+| fall (worst) | 3.93 ns | 3.93 ns |
+| duty (worst) | 48.71 % | 48.49 % |
+| current (worst) | 124.1 uA | 155.0 uA |
+| droop | 14.96 % | 14.88 % |
+| tau_max | 0.416 us | 0.333 us |
 
-So the fault entry c1_quarter_swing is predicted not to be caught, as DR-4 feared: with C1
-at a quarter, k falls to 0.47, yet the PMOS still reaches 9.83 V within the half period at
-the weakest point. pmos_half_width_rise is predicted to be caught only at sf, 85 degC, by
-0.1 ns. The fault runs will confirm or refute both, and the design is not changed to
-catch either. For r1_to_5v at tt, 27 degC (run P4) the tool gives a swing of 3.93 V and
-2816 uA, where the second review's case 1 run (R1 tied to V5 on the schematic) gave 4.00 V
-and 2802 uA.
+Both use the calibration of run 13, a 12 MHz run, and the 15 MHz figures are not yet set
+beside an extracted 15 MHz run.
+
+The search covers low frequencies too. At 1 MHz (run Z7) the droop of a 500 ns half
+needs tau of 3.1 us, and the search takes C1 of 24 um, the top of its range, with R1 of
+8 segments of 54 um (3.2 MOhm) and 6 PMOS fingers of 9 um, for an ld_driver of 59.82 x
+51.39 um.
 
 ## Prediction beside extraction
 
@@ -241,30 +452,39 @@ How far apart at every point (relative, or in the figure's unit for departures):
 | CLK to OUT falling (ns) | +0.6% | +0.9% | +1.3% | +2.3% | +2.5% | +2.7% | -0.3% | +0.1% | +0.5% | +0.2% | +0.6% | +1.0% | +1.1% | +1.4% | +1.7% |
 <!-- generated by lissomdrive compare: end -->
 
-Where the two part in run C1, and why:
+Where the two part in run 13, and why:
 
-- VHV - swing is about -0.055 V at every point. OUT overshoots each rail by about 28 mV in
-  the bench, as the gates' edges couple through the devices' gate-to-drain charge. The
-  tool's OUT equation has no such term, so its swing is 10.00 V. This is inside 0.1 V.
-- ld_ls5's delays are 12 to 33 % longer in extraction, so CLK to OUT rising is 9.5 to 16 %
+- VHV - swing is -0.034 to -0.041 V at every point. OUT overshoots each rail by a few tens
+  of millivolts in the bench, as the gates' edges couple through the devices'
+  gate-to-drain charge. The tool's OUT equation has no such term, so its swing is 10.00 V.
+  This is inside 0.1 V.
+- ld_ls5's delays are 14 to 34 % longer in extraction, so CLK to OUT rising is 7 to 13 %
   longer. The tool's transient is ld_ls5's schematic into a lumped load, and the extracted
   cell carries 34 fF of its own wiring on x1, a and b. The same term makes the predicted
-  duty 0.16 to 0.36 points high, inside 0.5.
-- The VHV ramp's stress is 8 % above the equation. The plan's equation lags pg behind VHV
-  by k tau, which is R1 times the part of pg's charge that C1 holds. pg's wiring to ground
-  (9.3 fF) and the off PMOS's gate-to-drain charge (OUT held low) do not follow VHV either,
-  and add about 8 % by these numbers. That term is not in the equation yet.
-- The PMOS's first-cycle stress and its positive Vgs are 3 to 4 % below the prediction at
-  every point. We have not traced this further, and it is inside 10 %.
+  duty 0.19 to 0.37 points high, inside 0.5.
+- The VHV ramp's stress is 8 to 10 % above the equation. The plan's equation lags pg
+  behind VHV by k tau, which is R1 times the part of pg's charge that C1 holds. pg's
+  wiring to ground and the off PMOS's gate-to-drain charge (OUT held low) do not follow
+  VHV either. That term is not in the equation yet.
+- Rise and fall read 1.4 to 3.4 % below the prediction, the PMOS's first-cycle stress
+  2.6 to 2.9 % and its positive Vgs 2.1 to 2.8 %. In runs 10 and 11, with C1 of 9 um,
+  rise read 0.0 to 3.8 % above it. The sign of rise's error thus moves with the design,
+  which is why the search takes each point's calibration from the last run and still
+  keeps its margin.
 
-In run C1 the worst points of rise (sf, 85 degC), fall (ss, 85 degC) and duty (ss,
--20 degC) are the ones signoff finds. Swing has no worst point to find in the tool, which gives 10.00 V at
-every point, and the extracted swing spans only 12 mV. Current varies by 0.2 % over the 15
-points in both, and stress is the NMOS's V5 plus overshoot, 5.05 to 5.07 V, so their worst
-points are a matter of millivolts and microamps.
+In run 13 the worst points of rise (sf, 85 degC), fall (ss, 85 degC) and duty (ss,
+-20 degC) are the ones signoff finds. Swing has no worst point to find in the tool, which
+gives 10.00 V at every point, and the extracted swing spans 7 mV. Current varies by
+0.2 % over the 15 points in both, and stress is the NMOS's V5 plus overshoot, 5.06 to
+5.08 V, so their worst points are a matter of millivolts and microamps. Each cell's drawn
+area is within 0.6 % of the area table, and ld_driver's 1137.1 um2 matches it.
 
 ## Calibration
 
-design/calibration.tcl, written by `make compare`, holds the extracted-over-predicted
-factor of each figure at tt, 27 degC (an offset for the departures). The search of the
-next step multiplies its predictions by these. This step does not use them.
+design/calibration.tcl, written by `make compare`, holds for each figure the
+extracted-over-predicted factor (an offset for the departures) at tt, 27 degC and at each
+point of the run. The search multiplies each point's prediction by that point's factor.
+The committed file comes from run 13, the sign-off of the sizes it gives back (run Z5),
+so the regeneration check in CI finds the committed sizes again. After a change that
+moves the sizes, we lay out and sign off again, then `make compare` and `make size`,
+until the sizes stop moving.
