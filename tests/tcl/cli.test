@@ -348,6 +348,14 @@ test cli_size_unmet {size --cload 5p names the row it cannot hold and its best f
         [glob -nocomplain -directory $folder sizes.tcl*]
 } -result {{} {}}
 
+test cli_size_margin {--margin just past 3, below 0, and garbled} -body {
+    set folder [run_folder $repository size_margin]
+    lmap margin {3.01 -0.01 1x} {
+        stops_with [run_tool $repository $folder {} [list size --margin $margin --sizes [file join $folder sizes.tcl]]] \
+            [expr {$margin eq "1x" ? "--margin '1x' is not a number" : "is outside 0 to 3"}]
+    }
+} -result {{} {} {}}
+
 # ---- 8: compare's inputs ----
 
 # The case files as they are give a comparison, so each case below fails on its one

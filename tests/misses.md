@@ -16,6 +16,7 @@ Weaknesses found by reasoning, with no failing case written yet:
 | the wiring capacitance in lissomdrive/predict.tcl is the extraction of the first cut's layout (commit 645d549) | the search weighs every candidate with that wiring, though each draws its own (the chosen design's ld_driver extracts 90.7 fF of wiring in run 10) | fit the wiring to the drawn cells' sizes, as the area table is |
 | the search's calibration at each point comes from the last signoff run, of the design before | a resize moves the prediction's error at a point too (rise's at sf, -20 degC went from 2.8 % in run 10 to 3.8 % in run 11 as the PMOS grew by 2 um), and only the margin holds that | iterate the search and the sign-off until the sizes stop moving, or fit the error against the sizes |
 | the drawable rule for ld_driver (lissomdrive/area.tcl) rests on the three drivers that run A1 could not draw | a PMOS with another finger count than 4 or 8 may put the inverter's PG at another place than the rule's straight line, so a design the rule passes might not draw | read the PG feed's place from the drawn inverters of make area |
+| the search's C1 side comes from a bounded minimiser on a staircase, with two drawn steps either side of its answer tried | a side further away with less area would be missed; nothing scans every side | try every drawn side once the per-side search is cheap enough, and compare with the minimiser's answer |
 | the device tables hold ld_ls5 at the corners' V5 of 5 V | `predict --v5 4.5` takes ld_ls5's delays and overshoot at 5 V | characterise ld_ls5 at the V5 asked for, and key the tables by it |
 | the power-up equation lags pg by k tau alone | the VHV ramp's stress reads 8 % low against extraction, since pg's wiring to ground and the off PMOS's gate-to-drain charge do not follow VHV | add those charges to the ramp's lag |
 | the tool's OUT has no gate-to-drain feedthrough | it predicts a swing of 10.00 V everywhere, against 10.05 to 10.06 V extracted; a design whose swing is set by the edges' feedthrough would be misjudged | add the NMOS's and PMOS's gate-to-drain charge to OUT's equation |
