@@ -1,8 +1,8 @@
-# The least-area search. For each C1 side it finds the least R1 that holds the droop, the
-# least PMOS and NMOS widths that hold their rows, each at the rows' worst points inside
-# the limits by the margins of doc/sizing.md, on calibrated predictions; tcllib's bounded
-# minimiser then picks the side with the least drawn area of ld_driver, and the chosen
-# design is checked at every point. design/sizes.tcl is written through a temporary file.
+# The least-area search. For each side of C1 it finds the least R1 that holds the droop
+# and the least PMOS and NMOS that hold their rows inside the limits by the margins of
+# doc/sizing.md, on calibrated predictions at the rows' worst points. tcllib's bounded
+# minimiser picks the side with the least drawn area of ld_driver, and the chosen design
+# is checked at every point before design/sizes.tcl is written.
 
 package require math::calculus
 package require math::optimize
@@ -19,8 +19,8 @@ namespace eval ::lissomdrive::size {
         r1_l {10.0 60.0 0.5}
     }
 
-    # Margins inside each limit (doc/sizing.md). relative: a fraction of the limit; band: a
-    # fraction of the band's width from either edge; absolute: in the figure's unit.
+    # Margins inside each limit (doc/sizing.md), as a fraction of the limit (relative), of
+    # the band's width from either edge (band), or in the figure's unit (absolute).
     variable margins {
         driver_swing {absolute 0.15}
         driver_rise {relative 0.15}
@@ -28,8 +28,8 @@ namespace eval ::lissomdrive::size {
         driver_duty {band 0.25}
         driver_current {relative 0.15}
     }
-    # The PMOS's share of the stress rows is held 0.5 V inside the limit; the NMOS's share
-    # is V5 and clk5's overshoot, which no size moves, and is held to the limit itself.
+    # The PMOS's share of the stress rows is held 0.5 V inside the limit. The NMOS's share
+    # is V5 and clk5's overshoot, which no size moves, so it is held to the limit itself.
     variable pmos_stress_margin_v 0.5
     variable droop_max_pct 15.0
 
@@ -49,7 +49,7 @@ namespace eval ::lissomdrive::size {
         mnc_w 4.5 mnc_l 0.5 mnc_m 1
     }
 
-    # a search's state: tables, inputs, calibration, area table, constraints, counts
+    # the state of one search
     variable state
 }
 
@@ -93,7 +93,7 @@ proc ::lissomdrive::size::read_calibration {path} {
 }
 
 # The figures with each calibrated one replaced, by the point's own factor where the
-# calibration has one and by the nominal one elsewhere; the stress rows are rebuilt from
+# calibration has one and by the nominal one elsewhere. The stress rows are rebuilt from
 # the calibrated device figures.
 proc ::lissomdrive::size::calibrate {figures calibration {point ""}} {
     dict for {figure entry} $calibration {
@@ -183,8 +183,8 @@ proc ::lissomdrive::size::excess {constraint value} {
 
 # ---- predictions ----
 
-# Calibrated figures of a design at the points named, each point predicted once a design;
-# the points not yet predicted go to the worker processes together.
+# Calibrated figures of a design at the points named. Each point is predicted once a design,
+# and the points not yet predicted go to the worker processes together.
 proc ::lissomdrive::size::evaluate {sizes points} {
     variable state
     set key [lsort -stride 2 -index 0 $sizes]
@@ -218,7 +218,7 @@ proc ::lissomdrive::size::evaluate {sizes points} {
 
 # ---- worker processes ----
 
-# One prediction: {ok figures} or {unsettled message}; any other error is raised.
+# One prediction, {ok figures} or {unsettled message}. Any other error is raised.
 proc ::lissomdrive::size::predict_one {table sizes inputs} {
     if {[catch {::lissomdrive::predict::point $table $sizes $inputs} figures options]} {
         if {[dict get $options -errorcode] ne "LISSOMDRIVE"} { return -options $options $figures }
@@ -349,7 +349,7 @@ proc ::lissomdrive::size::drawable {sizes} {
 
 # The drawable fingers (width, count) of at least W um for device p or n that give the
 # least driver area, then the least total width. Fingers that ld_driver cannot draw with
-# today's R1 are taken only when no count can be drawn; R1 moves next.
+# today's R1 are taken only when no count can be drawn, and R1 moves next.
 proc ::lissomdrive::size::pick_mos {sizes device width_um} {
     set prefix [expr {$device eq "p" ? "mp" : "mn"}]
     lassign [range ${prefix}_w] w_low w_high w_step
@@ -470,7 +470,7 @@ proc ::lissomdrive::size::least_r1 {sizes} {
         lassign [group_excess $sizes r1] worst name point
         set figures [dict get [evaluate $sizes [list $point]] $point]
         if {![dict size $figures]} { return {} }
-        # R1 is sized by the droop; the positive Vgs only ever asks for more
+        # R1 is sized by the droop, and the positive Vgs only ever asks for more
         if {$name ne "droop" && $worst <= 0} { return $sizes }
         set passive [dict get $state tables $point passive]
         set ohm [expr {1e3 * [dict get $figures r1_kohm]}]
@@ -483,7 +483,7 @@ proc ::lissomdrive::size::least_r1 {sizes} {
         } else {
             set target [expr {$ohm * (1.0 + $worst + 0.02)}]
         }
-        # only grow R1 while it does not hold; shrink it to the target when it does
+        # R1 shrinks to the target when that holds, and grows while it does not
         set trial [pick_r1 $sizes $target $passive]
         if {$trial eq ""} { return {} }
         if {[lindex [group_excess $trial r1] 0] <= 0} {

@@ -179,9 +179,10 @@ settle counts as failing every row.
 Every prediction is calibrated first. design/calibration.tcl holds, for each figure, the
 extracted over predicted ratio (or the difference, for a departure) at every point of the
 last signoff run, and the search uses the point's own. The plan took the ratio at tt,
-27 degC alone. In run 10 that left rise 2.8 % short at sf, -20 degC, where tt read 0.9 %,
-and in run 11 the resized driver extracted 4.32 ns there against a held 4.25 ns. So
-compare now writes every point, and the search takes each point's own ratio (DR-15).
+27 degC alone. In run 10 rise extracted 2.8 % above its prediction at sf, -20 degC,
+against 0.9 % at tt, so a design held at 4.25 ns on paper gave 4.33 ns, and the next one
+(run 11) 4.32 ns. So compare now writes every point, and the search takes each point's
+own ratio (DR-15).
 
 An input that no drawn size can meet stops the tool with the row and its best figure, and
 writes nothing. For example, `lissomdrive size --cload 5p` (run Z8, 14 s) stops with
@@ -205,8 +206,8 @@ lies on the forms.
 | ld_ls5 | 20.37 | 15.775 |
 | ld_driver | the larger of the shifter's, and ld_ls5, the 0.8 um channel and the inverter side by side | the shifter, the 0.3 um gap and the taller of ld_ls5 and the inverter |
 
-So the inverter never sets ld_driver's height inside the ranges, and a shorter R1 buys
-height only while the top row is wider than the shifter. For example, the first cut's
+So the inverter never sets ld_driver's height inside the ranges, and R1 in fewer, longer
+segments saves height for as long as the shifter stays narrower than the top row. For example, the first cut's
 33.82 by 36.08 um comes out as the shifter's 33.82 um (R1's 28 um segments) by
 20.00 + 0.3 + 15.775 um.
 
