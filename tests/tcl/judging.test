@@ -172,7 +172,7 @@ test area_garbled {a cell's area that is not a number fails} -body {
     tool_error { ::lissomdrive::compare::areas $report $area_table $first_cut }
 } -result {the report's ld_driver.area_um2 '12x' is not a number}
 
-test area_first_cut_hand {the first cut's ld_driver by hand: 33.82 um by 36.075 um} -body {
+test area_first_cut_worked {the first cut's ld_driver from its drawn sides, 33.82 um by 36.075 um} -body {
     format %.1f [dict get $first_cut_areas ld_driver area_um2]
 } -result 1220.1
 
