@@ -72,6 +72,22 @@ if (cd "$lc" && bash scripts/layout.sh ld_hv_inverter > run1.out 2>&1); then
 else
     fail=$((fail + 1)); echo "FAIL layout_stops: the clean build failed (see $lc/run1.out)"
 fi
+# scripts/sizes_spice.tcl: design/sizes.tcl gives the benches' tau_max; a sizes file without
+# it (the first cut) must fail and leave no include behind
+sp=$out/sizes_spice
+mkdir -p "$sp"
+if tclsh "$root/scripts/sizes_spice.tcl" "$root/design/sizes.tcl" "$sp/good.spice" > "$sp/good.out" 2>&1 \
+        && grep -q "^\.param tau_max = [0-9.e-]*$" "$sp/good.spice"; then
+    pass=$((pass + 1)); echo "pass sizes_spice (tau_max from design/sizes.tcl)"
+else
+    fail=$((fail + 1)); echo "FAIL sizes_spice: no .param tau_max from design/sizes.tcl (see $sp/good.out)"
+fi
+if ! tclsh "$root/scripts/sizes_spice.tcl" "$root/tests/cases/first_cut_sizes.tcl" "$sp/none.spice" > "$sp/none.out" 2>&1 \
+        && [ ! -e "$sp/none.spice" ] && [ ! -e "$sp/none.spice.partial" ]; then
+    pass=$((pass + 1)); echo "pass sizes_spice_missing (a sizes file without tau_max fails)"
+else
+    fail=$((fail + 1)); echo "FAIL sizes_spice_missing: a sizes file without tau_max passed or left a file"
+fi
 echo "known misses: $missed"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ] && [ $pass -gt 0 ]

@@ -19,6 +19,8 @@ extracted channel; the whole `signoff run` inside CI's 60 minutes on 2 cores.
 | 11 | the same with the sizes of run Z2 (PMOS 4 x 10 um) | d06f9b1 | 8 | spec check 218 s |
 | 12 | the same with the sizes of run Z3 (PMOS 3 x 10 um, C1 10.5 um) | 47cb6ef | 8 | spec check 206 s |
 | 13 | the same with the sizes of run Z4 (C1 10 um, R1 6 x 26 um), the sizes of design/sizes.tcl | 957707c | 8 | spec check 217 s |
+| 14 | `.ci/run` on a clean clone with an empty HOME: as run 8, plus `make check-generated` (the search again, the schematics, the planted patch) and size's cases in cli.test | 5019753 | 8 | 7 min 23 s |
+| 15 | the same under `taskset -c 0,1` | 9affed2 | 2 | 18 min 17 s |
 
 Each time includes signoff's own work for that run (copying the extracted netlist and the
 models header); runs 1-3 are one point each of the 15 that each row runs.
