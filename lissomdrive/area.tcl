@@ -18,28 +18,16 @@ proc ::lissomdrive::area::pairs {value what} {
     if {[catch {dict size $value}]} { ::lissomdrive::fail "$what: '$value' is not a list of names and values" }
 }
 
-# design/area.tcl runs in a safe interpreter; only its ::area variables are taken.
+# design/area.tcl, its ::area variables, each checked.
 proc ::lissomdrive::area::read_table {path} {
     variable cells
     variable names
     if {![file readable $path]} { ::lissomdrive::fail "area table $path is missing" }
-    set text [::lissomdrive::read_file $path]
-    set interp [interp create -safe]
-    try {
-        $interp eval $text
-        set table [dict create path $path]
-        foreach name $names {
-            if {![$interp eval [list info exists ::area::$name]]} {
-                ::lissomdrive::fail "area table $path has no $name"
-            }
-            dict set table $name [$interp eval [list set ::area::$name]]
-        }
-    } trap LISSOMDRIVE {message} {
-        ::lissomdrive::fail $message
-    } on error {message} {
-        ::lissomdrive::fail "area table $path does not load: $message"
-    } finally {
-        interp delete $interp
+    set variables [::lissomdrive::read_variables $path "area table" ::area]
+    set table [dict create path $path]
+    foreach name $names {
+        if {![dict exists $variables $name]} { ::lissomdrive::fail "area table $path has no $name" }
+        dict set table $name [dict get $variables $name]
     }
 
     # every figure a number, every form a list of branches over sizes the ranges name

@@ -34,26 +34,32 @@ proc ::lissomdrive::number {text {what value}} {
 
 # ---- sizes ----
 
-# design/sizes.tcl runs in a safe interpreter; only its ::ld variables are taken.
-proc ::lissomdrive::read_sizes {path} {
-    if {![file readable $path]} { fail "sizes file $path is missing" }
+# A Tcl file of the project (sizes, calibration, area table) run in a safe interpreter:
+# the value of each variable in namespace $space, as a dict by its name. A file that does
+# not load fails as "$what $path does not load".
+proc ::lissomdrive::read_variables {path what space} {
     set text [read_file $path]
     set interp [interp create -safe]
     try {
         $interp eval $text
-        set names [$interp eval {info vars ::ld::*}]
-        set sizes {}
-        foreach name $names {
-            set key [namespace tail $name]
-            set value [$interp eval [list set $name]]
-            dict set sizes $key [number $value "size $key in $path"]
+        set variables {}
+        foreach name [$interp eval [list info vars ${space}::*]] {
+            dict set variables [namespace tail $name] [$interp eval [list set $name]]
         }
-    } trap LISSOMDRIVE {message} {
-        fail $message
     } on error {message} {
-        fail "sizes file $path does not load: $message"
+        fail "$what $path does not load: $message"
     } finally {
         interp delete $interp
+    }
+    return $variables
+}
+
+# design/sizes.tcl: its ::ld variables, each a number.
+proc ::lissomdrive::read_sizes {path} {
+    if {![file readable $path]} { fail "sizes file $path is missing" }
+    set sizes {}
+    dict for {key value} [read_variables $path "sizes file" ::ld] {
+        dict set sizes $key [number $value "size $key in $path"]
     }
     foreach key {mp_w mp_l mp_m mn_w mn_l mn_m c1_w c1_l r1_w r1_l r1_n} {
         if {![dict exists $sizes $key]} { fail "sizes file $path has no $key" }

@@ -23,6 +23,18 @@ proc ::lissomdrive::reference::deck {header side_um length_um vhv} {
         "echo ld: pass = \$&pass" "echo ld: fc = \$&fc" ".endc" ".end"] "\n"]
 }
 
+# The square MIM's side and the resistor's length in $segments equal segments (um) that
+# give 400 fF and 800 kOhm by a point's passive figures.
+proc ::lissomdrive::reference::drawn {passive {segments 1}} {
+    variable c_f
+    variable r_ohm
+    namespace path ::lissomdrive::equations
+    set side [mim_side_um [dict get $passive mim_area_f_per_um2] [dict get $passive mim_perimeter_f_per_um] $c_f]
+    set length [resistor_length_um [dict get $passive xhigh_sheet_ohm] [dict get $passive xhigh_end_ohm] 0.35 \
+        [expr {$r_ohm / $segments}]]
+    return [list $side $length]
+}
+
 # Returns a dict of the figures; the caller prints them and judges the ratio.
 proc ::lissomdrive::reference::run {kit table folder} {
     variable c_f
@@ -30,8 +42,7 @@ proc ::lissomdrive::reference::run {kit table folder} {
     namespace path ::lissomdrive::equations
     set passive [dict get $table passive]
     set by_equation [corner_frequency_hz $r_ohm $c_f]
-    set side [mim_side_um [dict get $passive mim_area_f_per_um2] [dict get $passive mim_perimeter_f_per_um] $c_f]
-    set length [resistor_length_um [dict get $passive xhigh_sheet_ohm] [dict get $passive xhigh_end_ohm] 0.35 $r_ohm]
+    lassign [drawn $passive] side length
 
     file delete -force $folder
     file mkdir $folder

@@ -55,36 +55,23 @@ namespace eval ::lissomdrive::size {
 
 # ---- calibration ----
 
-# design/calibration.tcl in a safe interpreter: figure -> {factor F} or {offset O}, each
+# design/calibration.tcl: figure -> {factor F} or {offset O}, each
 # with "at" and the same at every point of the run it comes from.
 proc ::lissomdrive::size::read_calibration {path} {
-    set text [::lissomdrive::read_file $path]
-    set interp [interp create -safe]
-    try {
-        $interp eval $text
-        set calibration {}
-        foreach name [$interp eval {info vars ::ld::calibration::*}] {
-            set figure [namespace tail $name]
-            set value [$interp eval [list set $name]]
-            set where "calibration $figure in $path"
-            if {[catch {dict size $value}] || [llength $value] ni {2 4}
-                || [lindex $value 0] ni {factor offset} || ([llength $value] == 4 && [lindex $value 2] ne "at")} {
-                ::lissomdrive::fail "$where is not {factor F at {POINT F ...}} or {offset O at {...}}"
-            }
-            set entry [list [lindex $value 0] [::lissomdrive::number [lindex $value 1] $where]]
-            if {[llength $value] == 4} {
-                set at [lindex $value 3]
-                if {[catch {dict size $at}]} { ::lissomdrive::fail "$where has a garbled list of points" }
-                lappend entry at [dict map {point number} $at {::lissomdrive::number $number "$where at $point"}]
-            }
-            dict set calibration $figure $entry
+    set calibration {}
+    dict for {figure value} [::lissomdrive::read_variables $path "calibration file" ::ld::calibration] {
+        set where "calibration $figure in $path"
+        if {[catch {dict size $value}] || [llength $value] ni {2 4}
+            || [lindex $value 0] ni {factor offset} || ([llength $value] == 4 && [lindex $value 2] ne "at")} {
+            ::lissomdrive::fail "$where is not {factor F at {POINT F ...}} or {offset O at {...}}"
         }
-    } trap LISSOMDRIVE {message} {
-        ::lissomdrive::fail $message
-    } on error {message} {
-        ::lissomdrive::fail "calibration file $path does not load: $message"
-    } finally {
-        interp delete $interp
+        set entry [list [lindex $value 0] [::lissomdrive::number [lindex $value 1] $where]]
+        if {[llength $value] == 4} {
+            set at [lindex $value 3]
+            if {[catch {dict size $at}]} { ::lissomdrive::fail "$where has a garbled list of points" }
+            lappend entry at [dict map {point number} $at {::lissomdrive::number $number "$where at $point"}]
+        }
+        dict set calibration $figure $entry
     }
     foreach figure {swing_vpp rise_ns fall_ns duty_pct ihv_avg_ua vgs_pmos_peak_v powerup_pmos_peak_v} {
         if {![dict exists $calibration $figure]} { ::lissomdrive::fail "calibration file $path has no $figure" }
@@ -750,16 +737,11 @@ proc ::lissomdrive::size::calibration_source {path} {
 
 # ---- output ----
 
-proc ::lissomdrive::size::device_text {design} {
-    set passive [dict get $::lissomdrive::size::state tables tt_27 passive]
-    set c1 [::lissomdrive::equations::mim_capacitance_f [dict get $passive mim_area_f_per_um2] \
-        [dict get $passive mim_perimeter_f_per_um] [dict get $design c1_w] [dict get $design c1_l]]
-    set r1 [::lissomdrive::equations::resistor_ohm [dict get $passive xhigh_sheet_ohm] \
-        [dict get $passive xhigh_end_ohm] [dict get $design r1_w] [dict get $design r1_l] [dict get $design r1_n]]
+proc ::lissomdrive::size::device_text {design nominal} {
     return [format "PMOS %d x %g um, NMOS %d x %g um, C1 %g x %g um (%.0f fF), R1 %d x %g um (%.0f kOhm at tt, 27 degC)" \
         [dict get $design mp_m] [dict get $design mp_w] [dict get $design mn_m] [dict get $design mn_w] \
-        [dict get $design c1_w] [dict get $design c1_l] [expr {1e15 * $c1}] \
-        [dict get $design r1_n] [dict get $design r1_l] [expr {1e-3 * $r1}]]
+        [dict get $design c1_w] [dict get $design c1_l] [dict get $nominal c1_ff] \
+        [dict get $design r1_n] [dict get $design r1_l] [dict get $nominal r1_kohm]]
 }
 
 proc ::lissomdrive::size::report {design figures inputs margin config} {
@@ -770,7 +752,7 @@ proc ::lissomdrive::size::report {design figures inputs margin config} {
         [expr {1e12 * [dict get $inputs cload]}] $margin]]
     lappend lines [format "searched %d candidates with %d point predictions; %d ngspice runs" \
         [dict get $state candidates] [dict get $state predictions] $::lissomdrive::size::ngspice_runs]
-    lappend lines "" [device_text $design]
+    lappend lines "" [device_text $design [dict get $figures tt_27]]
     lappend lines [format "ld_driver predicted %.2f x %.2f um, %.0f um2" \
         [dict get $cells ld_driver w_um] [dict get $cells ld_driver h_um] [dict get $cells ld_driver area_um2]]
     lappend lines "" [format "%-22s %-9s %9s %9s %10s  %-8s %s" constraint figure limit held predicted at "margin left"]
@@ -797,37 +779,30 @@ proc ::lissomdrive::size::report {design figures inputs margin config} {
 # of its own. Figures at each one's worst point, calibrated.
 proc ::lissomdrive::size::sweep {design} {
     variable state
-    set passive [dict get $state tables tt_27 passive]
+    lassign [::lissomdrive::reference::drawn [dict get $state tables tt_27 passive] [dict get $design r1_n]] \
+        reference_side reference_length
     set side [dict get $design c1_w]
-    set sides [lsort -real -unique [list 8.0 10.0 12.0 13.992 16.0 20.0 $side]]
+    set sides [lsort -real -unique [list 8.0 10.0 12.0 $reference_side 16.0 20.0 $side]]
     set lines [list [format "%-10s %8s %8s %7s %7s %8s %8s %8s %9s %10s" \
         "C1 side" C1_fF R1_kOhm k droop_% vsg_on_V rise_ns stress_V C1_um2 driver_um2]]
     foreach s $sides {
         set trial [dict replace $design c1_w $s c1_l $s]
-        if {abs($s - 13.992) < 1e-6} {
-            # the reference: 800 kOhm at tt, 27 degC in R1's segment count
-            set n [dict get $design r1_n]
-            set length [::lissomdrive::equations::resistor_length_um [dict get $passive xhigh_sheet_ohm] \
-                [dict get $passive xhigh_end_ohm] [dict get $design r1_w] [expr {800e3 / $n}]]
-            set trial [dict replace $trial r1_l $length]
-        }
+        set reference [expr {$s == $reference_side}]
+        if {$reference} { set trial [dict replace $trial r1_l $reference_length] }
         set all [evaluate $trial [dict keys [dict get $state tables]]]
         if {[lsearch -exact [dict values [dict map {p v} $all {dict size $v}]] 0] >= 0} {
             lappend lines [format "%-10s OUT does not settle at some point" [format %g $s]]
             continue
         }
-        set c1 [::lissomdrive::equations::mim_capacitance_f [dict get $passive mim_area_f_per_um2] \
-            [dict get $passive mim_perimeter_f_per_um] $s $s]
         set nominal [dict get $all tt_27]
-        set k [dict get $nominal k_ratio]
         set droop [tcl::mathfunc::max {*}[dict values [dict map {p v} $all {dict get $v droop_pct}]]]
         set vsg [tcl::mathfunc::min {*}[dict values [dict map {p v} $all {dict get $v vsg_on_v}]]]
         set rise [tcl::mathfunc::max {*}[dict values [dict map {p v} $all {dict get $v rise_ns}]]]
         set stress [tcl::mathfunc::max {*}[dict values [dict map {p v} $all {dict get $v vgs_pmos_peak_v}]]]
         lappend lines [format "%-10s %8.0f %8.0f %7.3f %7.2f %8.3f %8.3f %8.3f %9.1f %10.0f" \
-            [format %g $s][expr {$s == $side ? " chosen" : ""}][expr {abs($s - 13.992) < 1e-6 ? " ref" : ""}] \
-            [expr {1e15 * $c1}] [dict get $nominal r1_kohm] $k $droop $vsg $rise $stress [expr {$s * $s}] \
-            [area_of $trial]]
+            [format %.5g $s][expr {$s == $side ? " chosen" : ""}][expr {$reference ? " ref" : ""}] \
+            [dict get $nominal c1_ff] [dict get $nominal r1_kohm] [dict get $nominal k_ratio] \
+            $droop $vsg $rise $stress [expr {$s * $s}] [area_of $trial]]
     }
     return [join $lines \n]
 }
