@@ -4,12 +4,13 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := ld_hv_inverter ld_rc_shifter ld_ls5 ld_driver
-NETLISTS := $(CELLS:%=build/%.spice)
+TOPS := ld_logic ld_channel
+NETLISTS := $(CELLS:%=build/%.spice) $(TOPS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/%.gds)
 LISSOMDRIVE := bin/lissomdrive
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout run signoff test unit clean check-shooting check-generated devices reference predict compare size schematic
+.PHONY: all netlists layout run signoff test unit clean check-shooting check-phase check-generated devices reference predict compare size schematic
 all: netlists layout build/sizes.spice
 
 netlists: $(NETLISTS)
@@ -21,6 +22,8 @@ build/%.spice: xschem/%.sch scripts/netlist.sh doc/cells.md $(wildcard xschem/*.
 	bash scripts/netlist.sh $*
 # ld_driver's netlist carries its parts' subcircuits
 build/ld_driver.spice: xschem/ld_ls5.sch xschem/ld_rc_shifter.sch xschem/ld_hv_inverter.sch
+build/ld_channel.spice: xschem/ld_logic.sch xschem/ld_driver.sch xschem/ld_ls5.sch xschem/ld_rc_shifter.sch \
+    xschem/ld_hv_inverter.sch
 
 # Magic draws each cell from design/sizes.tcl (scripts/layout.sh); ld_driver reads its parts' .mag
 build/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl scripts/layout.sh
@@ -44,12 +47,13 @@ signoff: all
 
 unit: build/ld_ls5.spice
 	bash tests/run.sh
+	bash tests/phase_check.sh
 	tclsh tests/tcl/all.tcl
 
 # CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), the
 # tool's reference and its comparison with the sign-off's figures, then the open list.
 # compare writes into build/compare/ here; `make compare` writes the committed copies.
-test: unit check-generated all check-shooting signoff
+test: unit check-generated all check-shooting check-phase signoff
 	$(LISSOMDRIVE) reference -j $(JOBS)
 	$(LISSOMDRIVE) compare -j $(JOBS) --strict --doc build/compare/sizing.md \
 	    --calibration build/compare/calibration.tcl
@@ -61,6 +65,15 @@ check-shooting: all
 	signoff sim signoff/channel.toml driver_plain --corner tt --at temp=27 --at fus=12e6 --out build/check/plain
 	bash scripts/compare_shooting.sh build/check/drive/spec/driver_drive/*/run.log \
 	    build/check/plain/spec/driver_plain/*/run.log
+
+# the phase bench's DFT against phase_cross's crossing times, ld_channel's schematic, tt 27 degC
+check-phase: all
+	signoff sim signoff/channel.toml phase --corner tt --at temp=27 --at fus=12e6 --schematic --samples 0 \
+	    --out build/check/phase
+	signoff sim signoff/channel.toml phase_cross --corner tt --at temp=27 --at fus=12e6 --schematic \
+	    --samples 0 --out build/check/phase_cross
+	bash scripts/compare_phase.sh build/check/phase/spec/phase/*/run.log \
+	    build/check/phase_cross/spec/phase_cross/*/run.log
 
 # design/sizes.tcl and the schematics regenerated from design/sizes.tcl's first line, the
 # committed calibration and area table; any difference fails, as must the planted patches

@@ -32,10 +32,12 @@ touches neither the chip nor sign-off's verdict.
      - Four short benches, the settled state reached by shooting on pg's preset, a run
        budget of 15 s for drive and 60 s for phase (architecture section 4).
      - driver_drive shoots to the settled state (at most 4 rounds of 6 cycles), and
-       driver_burst and driver_powerup run one stretch each. Run times are in doc/runs.md,
-       and ``.ci/run`` prints CI's time. The channel's phase bench and its 40 mismatch
-       samples do not exist yet.
-     - covered for the driver, open for the channel (channel:spec:phase,
+       driver_burst and driver_powerup run one stretch each. The channel's drive and phase
+       benches shoot the same way, with rounds that stop early until one converges, and
+       phase presets each code from the last. Run times on the schematic and the estimate
+       for the extracted channel on 2 and 8 cores are in doc/runs.md, and ``.ci/run``
+       prints CI's time.
+     - covered on the schematic, open for the extracted channel (channel:spec:phase,
        channel:spec:phase_mc)
    * - DR-2
      - A planted fault voids the run instead of failing a row
@@ -44,10 +46,13 @@ touches neither the chip nor sign-off's verdict.
      - medium
      - Every crossing measure prints a finite failing value when the level is never
        reached. Swing is max - min, and current and duty are integrals.
-     - driver_drive keeps the half period when a level is never reached. Tests
-       drive_no_top, drive_rise_past and drive_fall_past (tests/run.sh). R1 on V5 on the
-       schematic fails all five drive rows with finite figures (the second review, case 1).
-     - covered for the driver benches, the planted faults open (lissomdrive:fault:\*)
+     - driver_drive and the channel's drive keep the half period when a level is never
+       reached, and phase and duty are integrals. Tests drive_no_top, drive_rise_past,
+       drive_fall_past and the channel_* cases (tests/run.sh). R1 on V5 on the schematic
+       fails all five drive rows with finite figures (the second review, case 1). On
+       ld_channel's schematic at ss, -20 degC, R1 on V5 and C1 cut to a quarter both give
+       finite failing figures (doc/runs.md, runs F1 to F4).
+     - covered for the benches, the planted faults open (lissomdrive:fault:\*)
    * - DR-3
      - Three fault entries cannot test five row failures
      - signoff runs one row per fault entry, so "C1 / 4 fails swing and rise" needs two.
@@ -107,9 +112,12 @@ touches neither the chip nor sign-off's verdict.
      - high
      - EN falling acts at once and EN rising is retimed. The burst bench stops and restarts
        the clock.
-     - driver_burst stops the clock high for two tau_max and restarts it (row
-       driver_stress). The asynchronous EN fall is in the logic, not built yet.
-     - covered for the driver, open for EN (lissomdrive:cell:ld_logic)
+     - ld_logic's retime flop (xretime, a dfrtp) takes EN rising on the chosen clock and
+       is reset at once by EN falling, so CLK goes high without a clock edge. The burst
+       bench drops EN with CLK low, stops the four clocks for two tau_max, restarts them and
+       raises EN again (row stress on ld_channel's schematic at 15 points). driver_burst
+       does the same for the driver alone.
+     - covered on the schematic, the layout open (lissomdrive:cell:ld_logic)
    * - DR-9
      - The worst corners for rise and stress were not in the table
      - ss with high R and C gives the strongest coupling, not the weakest. At ss with low R
@@ -128,8 +136,11 @@ touches neither the chip nor sign-off's verdict.
        to the PMOS.
      - Row driver_duty at 15 points. The tool's duty (equations.test, duty and out_duty)
        is within 0.16 to 0.36 points of extraction at all 15 points, with the same worst
-       point (doc/sizing.md, run C1).
-     - covered
+       point (doc/sizing.md, run C1). The logic adds its own skew, which the tool does not
+       model: on ld_channel's schematic the duty row holds all 8 codes at 15 points, and
+       codes 4 to 7, which take the inverter, read 0.07 to 1.11 points nearer 50 % than
+       codes 0 to 3 (doc/channel.md).
+     - covered on the schematic
    * - DR-11
      - A channel issue cannot fit three hours
      - One fault entry is a rebuild and 15 runs, so a whole channel with faults and whole

@@ -12,7 +12,7 @@ namespace eval ::lissomdrive::cli {
         reference "the 400 fF / 800 kOhm high-pass by equation and by an ngspice AC run"
         predict   "every driver row's figure at every point, by the equations"
         size      "the least-area sizes that hold every driver row with margin"
-        schematic "the sizes of design/sizes.tcl written into the driver's schematics"
+        schematic "the sizes of design/sizes.tcl written into the channel's schematics"
         compare   "predicted figures beside signoff's extracted figures"
     }
 

@@ -1,10 +1,11 @@
-# The sizes written into the driver's xschem schematics. Each drawing is kept here as
+# The sizes written into the channel's xschem schematics. Each drawing is kept here as
 # code with the coordinates, pins and labels of the committed schematic, so that the sizes
 # and R1's segment count are all that change between two writes. ld_driver only places
-# the three cells and is not written.
+# the three cells and is not written; ld_channel places ld_logic and ld_driver and names
+# the driver's sizes in its text.
 
 namespace eval ::lissomdrive::schematic {
-    variable cells {ld_hv_inverter ld_rc_shifter ld_ls5}
+    variable cells {ld_hv_inverter ld_rc_shifter ld_ls5 ld_channel}
 
     # ld_ls5's devices in drawing order (name, type, column x, drain, gate, rail)
     variable ls5_devices {
@@ -299,6 +300,42 @@ proc ::lissomdrive::schematic::ld_ls5 {sizes source} {
             "N 0 $y 60 $y {lab=$port}" \
             "C {devices/$kind.sym} 0 $y 0 0 {name=p$number lab=$port}" \
             "C {devices/lab_pin.sym} 60 $y 2 0 {name=lp$number lab=$port}"
+    }
+    return [finish $lines]
+}
+
+# ld_logic at the left and ld_driver at the right, a label on every pin of both. The
+# pins' places are those of xschem/ld_logic.sym and xschem/ld_driver.sym.
+proc ::lissomdrive::schematic::ld_channel {sizes source} {
+    set summary [format "driver sizes from %s: PMOS %d x %s/%s um, NMOS %d x %s/%s um, C1 %s x %s um, R1 %d x %s/%s um" \
+        $source [count $sizes mp_m] [value [dict get $sizes mp_w]] [value [dict get $sizes mp_l]] \
+        [count $sizes mn_m] [value [dict get $sizes mn_w]] [value [dict get $sizes mn_l]] \
+        [value [dict get $sizes c1_w]] [value [dict get $sizes c1_l]] \
+        [count $sizes r1_n] [value [dict get $sizes r1_l]] [value [dict get $sizes r1_w]]]
+    set lines [list [header $source -600 -520]]
+    lappend lines \
+        "T {ld_channel: ld_logic (phase register, multiplexers, enable) drives CLK of ld_driver; doc/cells.md} -600 -490 0 0 0.3 0.3 {}" \
+        "T {$summary} -600 -460 0 0 0.3 0.3 {}" \
+        "C {ld_logic.sym} -200 0 0 0 {name=xlogic}" \
+        "C {ld_driver.sym} 300 -100 0 0 {name=xdrv}"
+
+    set pins {
+        -340 -180 0 SDI  -340 -160 0 SCLK  -340 -140 0 EN  -340 -100 0 CK0  -340 -80 0 CK45
+        -340 -60 0 CK90  -340 -40 0 CK135  -60 -180 2 SDO  -60 -100 2 clk  -200 -220 1 VDD
+        -200 220 3 VSS  200 -100 0 clk  400 -100 2 OUT  260 -180 1 VDD  300 -180 1 V5
+        340 -180 1 VHV  300 -20 3 VSS
+    }
+    set number 0
+    foreach {x y rotation net} $pins {
+        lappend lines "C {devices/lab_pin.sym} $x $y $rotation 0 {name=l[incr number] lab=$net}"
+    }
+
+    set number 0
+    foreach port {SDI SCLK EN CK0 CK45 CK90 CK135 SDO OUT VDD V5 VHV VSS} {
+        set kind [expr {$port in {SDO OUT} ? "opin" : ($port in {VDD V5 VHV VSS} ? "iopin" : "ipin")}]
+        set y [expr {-400 + 30 * $number}]
+        incr number
+        lappend lines "C {devices/$kind.sym} -700 $y 0 0 {name=p$number lab=$port}"
     }
     return [finish $lines]
 }

@@ -5,7 +5,7 @@
 #   check_generated.sh compare OUT [ROOT]      fails when a file of ROOT differs from OUT's
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch"
+files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch xschem/ld_channel.sch"
 mode=${1:?usage: check_generated.sh regenerate|compare OUT}
 out=${2:?usage: check_generated.sh regenerate|compare OUT}
 

@@ -5,7 +5,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 regenerated=${1:?usage: tests/generated.sh REGENERATED}
 out=$root/build/tests/generated
-files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch"
+files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch xschem/ld_channel.sch"
 pass=0; fail=0
 
 copy() {

@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ld_logic: phase register (b2 b1 b0, MSB first on SCLK while EN is low), coarse mux4 (b1 b0), fine inverse (b2), enable retimed on the chosen clock and cleared at once by EN low; doc/cells.md} -300 -700 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} -200 -500 0 0 {name=xinv_en VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -240 -500 0 0 {name=l1 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -160 -500 2 1 {name=l2 sig_type=std_logic lab=en_n}
+C {sky130_stdcells/edfxtp_1.sym} 100 -500 0 0 {name=xreg0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 10 -520 0 0 {name=l3 sig_type=std_logic lab=SCLK}
+C {devices/lab_pin.sym} 10 -500 0 0 {name=l4 sig_type=std_logic lab=SDI}
+C {devices/lab_pin.sym} 10 -480 0 0 {name=l5 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 190 -520 2 1 {name=l6 sig_type=std_logic lab=b0}
+C {sky130_stdcells/dlygate4sd3_1.sym} 250 -400 0 0 {name=xhold1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 210 -400 0 0 {name=l7 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 290 -400 2 1 {name=l8 sig_type=std_logic lab=d1}
+C {sky130_stdcells/edfxtp_1.sym} 400 -500 0 0 {name=xreg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 310 -520 0 0 {name=l9 sig_type=std_logic lab=SCLK}
+C {devices/lab_pin.sym} 310 -500 0 0 {name=l10 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 310 -480 0 0 {name=l11 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 490 -520 2 1 {name=l12 sig_type=std_logic lab=b1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 550 -400 0 0 {name=xhold2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 510 -400 0 0 {name=l13 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 590 -400 2 1 {name=l14 sig_type=std_logic lab=d2}
+C {sky130_stdcells/edfxtp_1.sym} 700 -500 0 0 {name=xreg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 610 -520 0 0 {name=l15 sig_type=std_logic lab=SCLK}
+C {devices/lab_pin.sym} 610 -500 0 0 {name=l16 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 610 -480 0 0 {name=l17 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 790 -520 2 1 {name=l18 sig_type=std_logic lab=b2}
+C {sky130_stdcells/buf_1.sym} 1000 -500 0 0 {name=xbuf_sdo VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 960 -500 0 0 {name=l19 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 1040 -500 2 1 {name=l20 sig_type=std_logic lab=SDO}
+C {sky130_stdcells/mux4_1.sym} 100 -200 0 0 {name=xmux4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 60 -260 0 0 {name=l21 sig_type=std_logic lab=CK0}
+C {devices/lab_pin.sym} 60 -220 0 0 {name=l22 sig_type=std_logic lab=CK45}
+C {devices/lab_pin.sym} 60 -180 0 0 {name=l23 sig_type=std_logic lab=CK90}
+C {devices/lab_pin.sym} 60 -140 0 0 {name=l24 sig_type=std_logic lab=CK135}
+C {devices/lab_pin.sym} 60 -100 0 0 {name=l25 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 60 -70 0 0 {name=l26 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 140 -200 2 1 {name=l27 sig_type=std_logic lab=ckc}
+C {sky130_stdcells/inv_1.sym} 300 -150 0 0 {name=xinv_ck VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 -150 0 0 {name=l28 sig_type=std_logic lab=ckc}
+C {devices/lab_pin.sym} 340 -150 2 1 {name=l29 sig_type=std_logic lab=ckn}
+C {sky130_stdcells/mux2_1.sym} 500 -200 0 0 {name=xmux2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 460 -220 0 0 {name=l30 sig_type=std_logic lab=ckc}
+C {devices/lab_pin.sym} 460 -180 0 0 {name=l31 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 460 -140 0 0 {name=l32 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 540 -200 2 1 {name=l33 sig_type=std_logic lab=ckp}
+C {sky130_stdcells/dfrtp_1.sym} 800 -100 0 0 {name=xretime VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 710 -120 0 0 {name=l34 sig_type=std_logic lab=ckp}
+C {devices/lab_pin.sym} 710 -100 0 0 {name=l35 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 710 -80 0 0 {name=l36 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 890 -120 2 1 {name=l37 sig_type=std_logic lab=en_q}
+C {sky130_stdcells/or2b_2.sym} 1100 -200 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1040 -220 0 0 {name=l38 sig_type=std_logic lab=ckp}
+C {devices/lab_pin.sym} 1040 -180 0 0 {name=l39 sig_type=std_logic lab=en_q}
+C {devices/lab_pin.sym} 1160 -200 2 1 {name=l40 sig_type=std_logic lab=CLK}
+C {devices/ipin.sym} -500 -660 0 0 {name=p41 lab=SDI}
+C {devices/ipin.sym} -500 -620 0 0 {name=p42 lab=SCLK}
+C {devices/ipin.sym} -500 -580 0 0 {name=p43 lab=EN}
+C {devices/ipin.sym} -500 -540 0 0 {name=p44 lab=CK0}
+C {devices/ipin.sym} -500 -500 0 0 {name=p45 lab=CK45}
+C {devices/ipin.sym} -500 -460 0 0 {name=p46 lab=CK90}
+C {devices/ipin.sym} -500 -420 0 0 {name=p47 lab=CK135}
+C {devices/opin.sym} -500 -380 0 0 {name=p48 lab=SDO}
+C {devices/opin.sym} -500 -340 0 0 {name=p49 lab=CLK}
+C {devices/iopin.sym} -500 -300 0 0 {name=p50 lab=VDD}
+C {devices/iopin.sym} -500 -260 0 0 {name=p51 lab=VSS}

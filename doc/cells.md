@@ -1,7 +1,7 @@
-# lissomdrive: the driver cells
+# lissomdrive: the channel's cells
 
-The driver of one channel, as architecture section 1 draws it: ld_driver = ld_ls5 +
-ld_rc_shifter + ld_hv_inverter. Sizes are in design/sizes.tcl (names below are its
+One channel, as architecture section 1 draws it: ld_channel = ld_logic + ld_driver, and
+ld_driver = ld_ls5 + ld_rc_shifter + ld_hv_inverter. Sizes are in design/sizes.tcl (names below are its
 variables), which `lissomdrive size` writes (doc/sizing.md); the first cut is in
 doc/driver.md. `lissomdrive schematic` writes the sizes into the schematics of
 ld_hv_inverter, ld_rc_shifter and ld_ls5. Every MOS is sky130_fd_pr__nfet_g5v0d10v5 or
@@ -48,6 +48,50 @@ V5 (the latch and buffer PMOS) and, in ld_hv_inverter, VHV.
 Nets clk5 and pg are labelled on metal in ld_driver, so benches probe and preset
 v(xdut.clk5) and v(xdut.pg) after extraction. CLK high parks the driver: clk5 high, NMOS on,
 OUT low, pg at VHV, PMOS off.
+
+### ld_logic: SDI SCLK EN CK0 CK45 CK90 CK135 SDO CLK VDD VSS
+Every cell is a sky130_fd_sc_hd cell instanced from the kit, on VDD and VSS (VPB on VDD,
+VNB on VSS).
+
+| inst | cell | connections | role |
+|---|---|---|---|
+| xinv_en | inv_1 | A=EN Y=en_n | the register's load enable |
+| xreg0 | edfxtp_1 | CLK=SCLK D=SDI DE=en_n Q=b0 | phase register, first stage |
+| xhold1 | dlygate4sd3_1 | A=b0 X=d1 | hold margin |
+| xreg1 | edfxtp_1 | CLK=SCLK D=d1 DE=en_n Q=b1 | |
+| xhold2 | dlygate4sd3_1 | A=b1 X=d2 | hold margin |
+| xreg2 | edfxtp_1 | CLK=SCLK D=d2 DE=en_n Q=b2 | |
+| xbuf_sdo | buf_1 | A=b2 X=SDO | to the next channel's SDI |
+| xmux4 | mux4_1 | A0..A3=CK0 CK45 CK90 CK135, S0=b0 S1=b1, X=ckc | coarse phase |
+| xinv_ck | inv_1 | A=ckc Y=ckn | the inverse for +180 deg |
+| xmux2 | mux2_1 | A0=ckc A1=ckn S=b2 X=ckp | fine phase |
+| xretime | dfrtp_1 | CLK=ckp D=EN RESET_B=EN Q=en_q | EN rising retimed, EN falling clears at once |
+| xgate | or2b_2 | A=ckp B_N=en_q X=CLK | CLK = ckp while enabled, high when parked |
+
+The code is shifted in MSB first on SCLK's rising edges while EN is low, so after three
+edges b2 stands in xreg2, b1 in xreg1 and b0 in xreg0; k = 4 b2 + 2 b1 + b0 chooses the clock
+k x 45 deg late. While EN is high the register holds. EN rising is taken by xretime on the
+next rising edge of the chosen clock, while that clock is high, so CLK stays high and first
+falls half a period later: the first driven half-cycle (OUT high) is whole. EN falling
+resets xretime at once, so CLK goes high and the channel parks even with the clocks
+stopped (DR-8).
+
+The delay gates between the register's stages hold each stage's input for about 0.4 ns
+more after SCLK rises (0.38 ns rising and 0.40 ns falling in a deck of the gate alone
+driving one flop, at tt and 27 degC). Without them, the phase bench at sf, -20 degC (333 ps time
+steps) loaded code 1 as code 3: xreg1 took b0's new value on the same edge. A run of the
+same point with 42 ps steps loaded code 1, so the race was the simulator's, but the
+layout's SCLK wiring will skew the three clocks too, and the gates cover both.
+
+### ld_channel: SDI SCLK EN CK0 CK45 CK90 CK135 SDO OUT VDD V5 VHV VSS
+| inst | cell | connections |
+|---|---|---|
+| xlogic | ld_logic | SDI SCLK EN CK0 CK45 CK90 CK135 SDO, CLK=clk, VDD VSS |
+| xdrv | ld_driver | CLK=clk OUT VDD V5 VHV VSS |
+
+`lissomdrive schematic` writes xschem/ld_channel.sch with the driver's sizes in its text.
+The benches probe v(xdut.xdrv.pg), v(xdut.xdrv.clk5) and v(xdut.clk). ld_logic and
+ld_channel are not laid out yet.
 
 ## Layouts (run E of doc/driver.md: drc, lvs, pex and lef pass for all four)
 

@@ -29,6 +29,68 @@ the memory and disk of the whole machine. Its sign-off spec check took 730 s, ag
 in run 8 and 270 s for the whole of run 6, so the driver's benches are slower on two real
 cores than `-j 2` on eight suggested. The channel's budget should be planned from run 9.
 
+## The channel on its schematic
+
+These runs time one point of each channel bench with nothing else running, on
+ld_channel's schematic (`signoff sim signoff/channel.toml BENCH --corner tt --at temp=27
+--at fus=12e6 --schematic --samples 0`), at the commit that adds the benches.
+
+| # | run | cores | time |
+|---|---|---|---|
+| 16 | drive, code 0 (shooting in 3 rounds, the first two stopped after 3 cycles) | 1 | 14.3 s |
+| 17 | phase, 8 codes (code 0 in 3 rounds, each other code in 1), time steps of T/100 | 1 | 45.2 s |
+| 18 | burst (49 cycles with the stop) | 1 | 33.7 s |
+| 19 | powerup (about 95 us, two bursts) | 1 | 30.7 s |
+| 20 | driver_drive on ld_driver's schematic, then extracted | 1 | 17.3 s, 19.5 s |
+| 21 | whole `signoff run signoff/channel.toml`, the channel on its schematic (below) | 8 | 20 min 16 s |
+
+The phase bench first took time steps of T/250, 63.4 s at the same point. We ran its deck
+at one point (tt, 27 degC, before the logic had its delay gates) with steps of T/100,
+T/250, T/500 and T/1000. Against T/1000, T/100 read each code's error within 0.13 deg and
+duty within 0.14 points, T/250 within 0.13 deg and 0.09 points, and T/500 within 0.21 deg
+and 0.11 points. The spread does not shrink with the step, so it is the simulator's
+accuracy, about a fiftieth of the phase row's 4 deg, and we took T/100. Run 20 gives the extracted netlist's cost over the
+schematic's for the driver, 1.12; we take 1.2 for the whole channel, whose logic has more
+wired nodes, and 1.15 more for the corners, where codes 4 to 7 often take a second round.
+
+### The whole sign-off once the channel is extracted
+
+| part | runs | estimate (CPU) |
+|---|---|---|
+| drive, 15 points at 12 MHz and 15 at 15 MHz | 30 | 10 min |
+| phase, 15 + 15 points and 40 mismatch samples | 70 | 73 min |
+| burst, 15 + 15 points | 30 | 23 min |
+| powerup, 15 points | 15 | 11 min |
+| driver_drive, driver_burst, driver_powerup (run 13's spec check, 217 s on 8 cores) | 45 | 25 min |
+| five faults, each a rebuild and its row at 15 points (four on drive, one on burst) | 75 | 47 min |
+| drc, lvs, pex and lef of the cells, ld_logic and ld_channel included | | 5 min |
+| total | | 194 min |
+
+That is about 97 minutes on 2 cores and, with run 9's loss to shared memory, 29 minutes on
+8. It passes 45 minutes on 2 cores, and the phase bench is 38 % of it. We would shorten
+phase first, in two ways. Its figures can come from cycles 1 to 4 instead of 2 to 5, since
+the shooting's test already holds cycle 1 within 5 mV of cycle 2, and the code can be
+shifted in within 15 ns with EN rising at T/4, so that a converged round takes 5.75 T
+instead of 7.25 T, 21 % less. The driver's own rows (driver_*) would go once the channel's
+rows hold on the extracted channel, since the same limits then hold the whole channel,
+which saves another 25 minutes. Even so the run stays near 77 minutes on 2 cores, so the
+budget of architecture section 4 will need either more cores in CI or the faults run at
+each row's worst point only. We have not made either change yet.
+
+Run 21 is the whole `signoff run signoff/channel.toml` of this step, on ld_channel's
+schematic, with a test worker's ngspice runs beside it: 20 min 16 s on 8 cores, 141 CPU
+minutes, SIGNOFF OPEN. With eight runs at once, each channel run took about 1.45 times its
+time alone (phase 64.7 s at the 12 MHz points against run 17's 45.2 s), which is why run 9
+found two cores slower than a share of eight suggests.
+
+| bench | runs | sum of run times |
+|---|---|---|
+| drive | 15 + 15 at 15 MHz | 9.8 min |
+| phase | 15 + 15 at 15 MHz + 40 samples | 80.7 min |
+| burst | 15 + 15 at 15 MHz | 28.7 min |
+| powerup | 15 | 13.6 min |
+| driver_drive, driver_burst, driver_powerup | 45 | 27.9 min |
+
 ## The sizing tool
 
 These runs are named in doc/sizing.md. Each is `bin/lissomdrive` at commit c063b35, whose
@@ -85,4 +147,41 @@ locked ss point at -20 degC already, and is run again here for the row.
 | X6 | driver_burst | slow devices against high R and C | as X3 | stress 5.068 V (NMOS), PMOS 4.09 V, positive Vgs 2.02 V, gate to drain 11.79 V, C1 7.96 V | met |
 
 No crossing broke a bench or missed a row, so no case was added to the rows.
+
+For the channel we ran drive and phase at the two crossings that the developers' guide
+names, on ld_channel's schematic, at 12 MHz, with the benches of this step. Phase errors
+and duties are given over the 8 codes.
+
+| run | bench | crossing | process, vdd, temp, R and C | figures | rows |
+|---|---|---|---|---|---|
+| X7 | drive | slow and cold | ss, 1.62 V, -20 degC, low | swing 10.01 V, rise 3.35 ns, fall 3.27 ns, duty 48.04 %, 122.7 uA | met |
+| X8 | phase | slow and cold | as X7 | errors -0.02 to 0.13 deg, duty 48.10 to 49.27 %, latency 15.30 deg | met |
+| X9 | drive | fast and hot at the low logic supply | ff, 1.62 V, 85 degC, high | swing 10.01 V, rise 3.04 ns, fall 3.67 ns, duty 49.45 %, 122.9 uA | met |
+| X10 | phase | fast and hot at the low logic supply | as X9 | errors -0.07 to 0.03 deg, duty 49.20 to 49.77 %, latency 12.53 deg | met |
+
+None broke a bench or missed a row. An earlier phase run of the locked sf point at -20 degC
+did break: the logic then had no delay gates, and with steps of 333 ps xreg1 took b0's new
+value on the same SCLK edge, so code 1 was loaded as code 3 and its shooting ran away. We
+mended the logic (doc/cells.md, ld_logic) rather than the bench, and that point is one of
+the 15 that the phase row runs, so no row was added.
+
+## Planted faults on the schematic
+
+DR-2 asks that no measure void a run under a planted fault. The faults are not signoff
+entries yet, so we changed one line of a copy of build/ld_channel.spice with sed (xrc's
+VHV to V5, or C1's W and L to 5) outside the project, and ran each bench once on it at ss,
+-20 degC and 12 MHz.
+
+| run | fault | bench | figures |
+|---|---|---|---|
+| F1 | R1 on V5 | drive | swing 2.40 V, rise and fall 41.67 ns (the half period), duty 100 %, 2092 uA, shooting converged in its fifth round |
+| F2 | R1 on V5 | burst | stress 9.02 V (PMOS) |
+| F3 | R1 on V5 | phase | duty 100 % for every code, phase errors -0.26 to 0 deg |
+| F4 | C1 cut to a quarter (5 x 5 um) | drive | swing 7.94 V, rise and fall 41.67 ns, duty 45.45 %, 97.0 uA |
+| F5 | C1 cut to a quarter | phase | duty 45.45 to 46.42 %, phase errors -0.52 to 0.01 deg |
+
+Every figure is finite, and each fault fails its rows. F1 first ran with the plan's 4
+rounds and was void (6.6 mV of drift after the fourth), so drive and phase now allow 6.
+F3 and F5 ran the phase bench at steps of T/250 and F4 and F5 with 4 rounds, before those
+two changes.
 

@@ -16,7 +16,7 @@ Runs named here are listed in doc/runs.md with their commit.
 | `lissomdrive reference` | the 400 fF / 800 kOhm high-pass by the equation and by an AC run of the kit devices that give those values | nothing; exit 1 past 5 % |
 | `lissomdrive predict [--sizes FILE] [--fault NAME]` | every driver row at the 15 points, its worst point, and the stress figures no row holds | a table on stdout |
 | `lissomdrive size [--margin M] [--sweep]` | the least-area sizes that hold every row with margin, on calibrated predictions, and with `--sweep` C1 against the figures | design/sizes.tcl (the file named by `--sizes`) |
-| `lissomdrive schematic [--out FOLDER]` | the sizes of design/sizes.tcl in the driver's schematics | xschem/ld_hv_inverter.sch, ld_rc_shifter.sch, ld_ls5.sch |
+| `lissomdrive schematic [--out FOLDER]` | the sizes of design/sizes.tcl in the channel's schematics | xschem/ld_hv_inverter.sch, ld_rc_shifter.sch, ld_ls5.sch, ld_channel.sch |
 | `lissomdrive compare [REPORT]` | the predictions beside the figures of a signoff run, and each cell's drawn area beside the area table | the generated part of this page, design/calibration.tcl |
 | `make area` | Magic draws the cells over the search's ranges, and fits their sizes | design/area.tcl |
 
@@ -296,12 +296,13 @@ scripts/sizes_spice.tcl turns it into build/sizes.spice, which signoff/channel.t
 driver_powerup's wait of 5 tau follow the sizes.
 
 `lissomdrive schematic [--sizes FILE] [--out FOLDER]` writes the sizes into
-xschem/ld_hv_inverter.sch, ld_rc_shifter.sch and ld_ls5.sch, which are generated files
-from now on. We edit design/sizes.tcl or lissomdrive/schematic.tcl, not the schematics.
+xschem/ld_hv_inverter.sch, ld_rc_shifter.sch and ld_ls5.sch, and writes
+xschem/ld_channel.sch, which places ld_logic and ld_driver and names the driver's sizes in
+its text. All four are generated files. We edit design/sizes.tcl or lissomdrive/schematic.tcl, not the schematics.
 The tool keeps each drawing as code with the first cut's coordinates, pins and labels, and
 draws R1 as one res_xhigh_po_0p35 instance a segment, in a column from VHV down to PG that
 grows upwards past four segments. Each value is written in one form, so 10.0 and 10 both
-give W=10, and a schematic whose text would not change is left alone. All three texts are
+give W=10, and a schematic whose text would not change is left alone. All four texts are
 made before any file is written, each through a temporary file and a rename. A sizes file
 that lacks a drawn size, does not load, gives a finger count or r1_n that is not a whole
 number, an r1_n below 2 or an r1_w other than 0.35 um stops the tool before any file

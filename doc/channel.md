@@ -1,0 +1,78 @@
+# lissomdrive: the channel on its schematic
+
+ld_channel is ld_logic driving ld_driver's CLK (doc/cells.md has both cells' ports and
+instances). `lissomdrive schematic` writes xschem/ld_channel.sch from design/sizes.tcl,
+and CI's regeneration check covers it. ld_logic is drawn from sky130_fd_sc_hd cells
+instanced from the kit. Neither is laid out yet, so the binding rows of the specification
+hold ld_channel's schematic netlist for now (signoff's ROW/schematic items).
+
+## How the benches drive the channel
+
+Every bench feeds VDD from {vdd}, V5 from {v5} and VHV from {vhv}, loads OUT with 1 pF and
+drives the four coarse phases with 100 ps edges. A bench first shifts its code in on SDI
+with three SCLK pulses of 10 ns period while EN is low, so the register is loaded 30 ns
+into the run. For code k the clocks are shifted k T / 8 earlier, so that the chosen clock
+always rises at T. EN rises at 3T/4, the retime flop takes it at T, and CLK first falls at
+3T/2. Every code therefore parks for the same time before its first cycle, and the settled
+pg of one code is a good first preset for the next.
+
+| bench | what it runs | prints |
+|---|---|---|
+| drive | code 0, settled by shooting on pg, figures over cycles 2 to 5 | swing_vpp, rise_ns, fall_ns, duty_pct, ihv_avg_ua, idd_avg_ua, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
+| burst | code 0 from rest, 12 cycles, EN falls with CLK low, the clocks stop for ceil(2 tau_max / T) cycles and restart, EN rises, 8 cycles, EN falls with CLK high | vgs_peak_v and the PMOS and NMOS peaks apart, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
+| powerup | code 0, EN low and the clocks stopped through VHV and V5 ramps of 10 us, both orders, an 8-cycle burst 5 tau_max after the last rail | as burst, and vgs_ramp_peak_v |
+| phase | each code 0 to 7 settled by shooting | phase_err_deg and duty_pct once per code, latency_deg of code 0 |
+| phase_cross | codes 0 and 5, phase by crossing times (no row reads it) | cross_phase_err_deg, cross_latency_deg |
+
+The shooting follows driver_drive's, with one change. The preset is set at t = 0, but pg
+decays while the channel is parked, so a round measures pg at the start of the first three
+cycles (q0, q1, q2) and moves the preset by the gap between q0 and the extrapolated settled
+level, divided by the gain of the parked decay. That gain is the secant of the last two
+rounds, or exp(-5T/4 / tau_max) in the first. A round that has not converged stops just
+past q2, and only the converged round runs on to the end of cycle 5.
+
+The phase of a code is the delay angle of OUT's fundamental against CK0's, from a DFT over
+cycles 2 to 5. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to
+(-180, 180]. For example, at tt and 27 degC in run 21 code 0's OUT lags CK0 by 192.3 deg.
+180 deg of that is the driver's inversion (CLK high means OUT low), and 12.3 deg, 2.85 ns,
+is the channel's latency. Duty is the time above VHV/2, read through a comparator that is
+a ramp 1 V wide, so that a straight edge between two time points reads its crossing
+exactly. Both are integrals and stay finite under any fault (DR-2).
+
+## Figures on the schematic
+
+These come from run 21 of doc/runs.md, the whole `signoff run signoff/channel.toml` of this
+step, which holds each binding row on ld_channel's schematic at the 15 locked points
+(5 corners by -20, 27 and 85 degC) and every stretch row at 15 MHz. Each cell gives the
+worst figure and its point; phase and duty are over all 8 codes.
+
+| row | limit | 12 MHz, worst | 15 MHz (stretch), worst |
+|---|---|---|---|
+| swing | at least 9.5 V | 10.00 V (ss, 27 degC) | 10.01 V (tt, -20 degC) |
+| rise | at most 5 ns | 3.81 ns (sf, 85 degC) | 3.84 ns (sf, 85 degC) |
+| fall | at most 5 ns | 3.99 ns (ss, 85 degC) | 3.99 ns (ss, 85 degC) |
+| phase | within 4 deg | 0.22 deg (ss, 27 degC) | 0.34 deg (ss, 27 degC) |
+| duty | 46 to 54 % | 48.10 % (ss, -20 degC) | 47.57 % (ss, -20 degC) |
+| current | at most 250 uA | 123.1 uA (sf, 85 degC) | 153.6 uA (tt, -20 degC) |
+| stress | at most 5.25 V | 5.045 V (ss, 27 degC, NMOS) | 5.042 V (ff, -20 degC, NMOS) |
+| stress_powerup | at most 5.25 V | 5.044 V (tt, 85 degC, NMOS) | |
+
+Every row is met at every point. The stress rows are set by clk5's overshoot on the
+NMOS's gate, as in ld_driver alone; the PMOS's peak |Vgs| is 4.37 V in burst and 4.36 V in
+powerup. The figures the specification does not limit, at 12 MHz: the PMOS's gate to drain
+peaks at 12.04 V, its positive Vgs at 2.30 V, and C1 holds up to 8.21 V while driving and
+9.70 V in powerup (lissomdrive:study:device_ranges sets these beside the kit's ranges).
+
+Codes 4 to 7 take the inverter before the fine multiplexer, and their duty sits 0.07 to
+1.11 points nearer 50 % than codes 0 to 3, most at ss and -20 degC. A rise and fall skew
+ahead of the inverter would do this, since the inverse path turns it round; we expect it
+is the mux4's, but have not measured the mux4 alone. The phase error stays
+under 0.4 deg at every code and point, since each code's clock passes the same cells.
+Latency runs from 9.99 deg (ff, -20 degC) to 15.98 deg (ss, 85 degC), that is 2.3 to
+3.7 ns.
+
+The 40 mismatch samples at tt (rows phase_mc and duty_mc, on the schematic) give phase
+errors of -0.30 to 0.36 deg and duties of 48.72 to 49.87 % over the 8 codes. Code 0's
+latency over the samples has a mean of 12.36 deg and a standard deviation of 0.083 deg
+(19 ps), which is the channel-to-channel skew that the datasheet will quote once the
+channel is extracted.
