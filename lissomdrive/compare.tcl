@@ -77,8 +77,15 @@ proc ::lissomdrive::compare::parse_where {where} {
     return $point
 }
 
-# values.csv: row -> point name -> value, with each point's parsed 'where'.
+# values.csv: row -> point name -> value, with each point's parsed 'where', for the rows
+# that the kinds read. The channel's rows also run at 15 MHz and at mismatch samples, whose
+# points would share a name with the driver's, so their lines are checked for form only.
 proc ::lissomdrive::compare::read_values {path} {
+    variable kinds
+    set rows {}
+    foreach {kind predicted source mode tolerance words} $kinds {
+        if {[string match row:* $source]} { lappend rows [string range $source 4 end] }
+    }
     if {![file readable $path]} { ::lissomdrive::fail "no values file $path" }
     set lines [split [string trim [::lissomdrive::read_file $path]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -95,6 +102,7 @@ proc ::lissomdrive::compare::read_values {path} {
         if {![string is double -strict $value]} {
             ::lissomdrive::fail "unparsed value '$value' on line $number of $path"
         }
+        if {$row ni $rows} { continue }
         set point [parse_where $where]
         dict set point netlist $netlist
         dict set values $row [dict get $point name] $value

@@ -365,6 +365,16 @@ test cli_compare_good_set {compare on the case files as they are, with the share
     list [dict get $result status] [dict get $result stderr] [dict get $result written]
 } -result {0 {} {sizing.md calibration.tcl}}
 
+# The calibration's first line names its own path, so the two are set side by side below it.
+test cli_compare_channel_rows {the channel's rows at 15 MHz and at mismatch samples beside the driver's give the same comparison} -body {
+    set plain [case_compare $repository compare_channel_plain {} $shared_tables]
+    set result [case_compare $repository compare_channel_rows {spec/values.csv values_channel.csv} $shared_tables]
+    set folder [file join $::repository build tests cli]
+    list [dict get $result status] [dict get $result stderr] [dict get $result written] \
+        [expr {[lrange [split [::lissomdrive::read_file [file join $folder compare_channel_rows calibration.tcl]] "\n"] 1 end] eq
+            [lrange [split [::lissomdrive::read_file [file join $folder compare_channel_plain calibration.tcl]] "\n"] 1 end]}]
+} -result {0 {} {sizing.md calibration.tcl} 1}
+
 test cli_compare_no_report {a report folder without report.json} -body {
     check_compare compare_no_report {report.json ""}
 } -result {}

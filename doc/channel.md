@@ -29,7 +29,9 @@ decays while the channel is parked, so a round measures pg at the start of the f
 cycles (q0, q1, q2) and moves the preset by the gap between q0 and the extrapolated settled
 level, divided by the gain of the parked decay. That gain is the secant of the last two
 rounds, or exp(-5T/4 / tau_max) in the first. A round that has not converged stops just
-past q2, and only the converged round runs on to the end of cycle 5.
+past q2, and only the converged round runs on to the end of cycle 5. We allow 6 rounds
+where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At the design's
+own points, code 0 converges in three rounds and each other code in one to three (run 21).
 
 The phase of a code is the delay angle of OUT's fundamental against CK0's, from a DFT over
 cycles 2 to 5. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to
