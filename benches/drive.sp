@@ -158,8 +158,9 @@ end
 let rise_ns = rise_s*1e9
 let fall_ns = fall_s*1e9
 * duty: time above VHV/2 over the 4 cycles, as an integral (never fails). The comparator
-* is a ramp 1 V wide about VHV/2, which reads a straight edge's crossing exactly between
-* time points.
+* is a ramp 1 V wide about VHV/2, which reads a straight edge's crossing between time
+* points, exactly unless one step holds both of the ramp's corners (0.27 points over the
+* window for 4 V/ns edges and 0.33 ns steps, tests/misses.md, channel_duty_reading).
 let ramp = v(out) - mid + 0.5
 let above = ramp*(ramp gt 0)*(ramp lt 1) + (ramp ge 1)
 meas tran thigh integ above from=$&ta to=$&tb

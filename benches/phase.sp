@@ -148,7 +148,7 @@ foreach code 0 1 2 3 4 5 6 7
     set rel0 = "$&x"
   end
 
-* duty at VHV/2, a ramp 1 V wide so that a straight edge reads exactly between points
+* duty at VHV/2, a ramp 1 V wide that reads a straight edge between points (as drive's)
   let mid = 0.5*$vhvv
   let ramp = v(out) - mid + 0.5
   let above = ramp*(ramp gt 0)*(ramp lt 1) + (ramp ge 1)

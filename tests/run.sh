@@ -1,16 +1,42 @@
 #!/usr/bin/env bash
-# Tests of the benches' own measures: each tests/cases/*.sp (but fake_driver.sp) names a
-# bench and the figures it must print, or 'fail'; the bench deck runs in ngspice on that
-# case's ideal stand-in (fake_driver.sp) in its own folder under build/tests/.
+# Tests of the benches' own measures: each tests/cases/*.sp (but the stand-ins fake_*.sp)
+# names a bench and the figures it must print, or 'fail'; the bench deck runs in ngspice on
+# that case's ideal stand-in (fake_driver.sp, fake_channel.sp) in its own folder under
+# build/tests/. A case's lines:
+#   * expect: NAME VALUE TOL      the last printed NAME is VALUE +- TOL
+#   * expect: NAME@N VALUE TOL    the N-th printing of NAME (from 1) is VALUE +- TOL
+#   * expect: fail                ngspice must fail
+#   * judge: NAME MIN MAX pass|fail [WORST TOL]
+#                                 the worst of all printed NAME against [MIN, MAX] ('-': no
+#                                 limit) gives that verdict (and is WORST +- TOL); no NAME fails
+# NAME@N and judge read print lines only ('NAME = VALUE', three fields).
 # A case listed in tests/misses.md is a known miss: it is run and reported, and does not fail.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/tests
 rm -rf "$out"; mkdir -p "$out"
 pass=0; fail=0; missed=0
+# VALUE is EXPECTED +- TOL
+within() { awk -v g="$1" -v e="$2" -v t="$3" 'BEGIN { d = g - e; if (d < 0) d = -d; exit !(d <= t) }'; }
+# the N-th printing of NAME in FILE: nth NAME N FILE
+nth() { awk -v n="$1" -v k="$2" '$1 == n && $2 == "=" && NF == 3 && ++c == k { print $3; exit }' "$3"; }
+# the worst printing of NAME in FILE against [MIN, MAX]: worst NAME MIN MAX FILE prints
+# 'VALUE pass|fail', or nothing when NAME is never printed. The worst is the value with the
+# least margin to the band (the furthest outside it, or the nearest to an edge when all are
+# inside; the first of equals); a value that is not a number is the worst of all and fails.
+worst() { awk -v n="$1" -v lo="$2" -v hi="$3" '
+    $1 == n && $2 == "=" && NF == 3 {
+        if ($3 ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) {
+            v = $3 + 0; m = 1e300
+            if (lo != "-" && v - lo < m) m = v - lo
+            if (hi != "-" && hi - v < m) m = hi - v
+        } else m = -1e308
+        if (!seen || m < wm) { wm = m; wv = $3; seen = 1 }
+    }
+    END { if (seen) print wv, (wm >= 0 ? "pass" : "fail") }' "$4"; }
 for c in "$root"/tests/cases/*.sp; do
     name=$(basename "$c" .sp)
-    [ "$name" = fake_driver ] && continue
+    case "$name" in fake_*) continue ;; esac
     bench=$(sed -n 's/^\* bench: *//p' "$c")
     deck=$root/benches/$bench.sp
     d=$out/$name; mkdir -p "$d"
@@ -31,12 +57,28 @@ for c in "$root"/tests/cases/*.sp; do
                 continue
             fi
             [ $rc -eq 0 ] || { ok=0; why="$why; ngspice exit $rc"; continue; }
-            got=$(awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$d/run.out")
+            case "$1" in
+                *@*) k=${1##*@}
+                     case "$k" in ''|*[!0-9]*|0) ok=0; why="$why; $1: N is not a whole number from 1"; continue ;; esac
+                     got=$(nth "${1%@*}" "$k" "$d/run.out") ;;
+                *) got=$(awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$d/run.out") ;;
+            esac
             if [ -z "$got" ]; then ok=0; why="$why; no $1"; continue; fi
-            awk -v g="$got" -v e="$2" -v t="$3" 'BEGIN { d = g - e; if (d < 0) d = -d; exit !(d <= t) }' \
-                || { ok=0; why="$why; $1 = $got, expected $2 +- $3"; }
+            within "$got" "$2" "$3" || { ok=0; why="$why; $1 = $got, expected $2 +- $3"; }
         done < <(sed -n 's/^\* expect: *//p' "$c")
-        grep -q '^\* expect:' "$c" || { ok=0; why="no expectation"; }
+        while read -r jl; do
+            set -- $jl
+            [ $rc -eq 0 ] || { ok=0; why="$why; ngspice exit $rc"; continue; }
+            case "${4:-}" in pass|fail) ;; *) ok=0; why="$why; judge $1: no verdict pass or fail"; continue ;; esac
+            res=$(worst "$1" "$2" "$3" "$d/run.out")
+            if [ -z "$res" ]; then ok=0; why="$why; no $1 to judge"; continue; fi
+            wv=${res% *}
+            [ "${res#* }" = "$4" ] || { ok=0; why="$why; $1 worst $wv in [$2, $3]: ${res#* }, wanted $4"; }
+            if [ $# -ge 6 ]; then
+                within "$wv" "$5" "$6" || { ok=0; why="$why; $1 worst = $wv, expected $5 +- $6"; }
+            fi
+        done < <(sed -n 's/^\* judge: *//p' "$c")
+        grep -q '^\* \(expect\|judge\):' "$c" || { ok=0; why="no expectation"; }
     fi
     if [ $ok = 1 ]; then
         pass=$((pass + 1)); echo "pass $name"
@@ -46,6 +88,28 @@ for c in "$root"/tests/cases/*.sp; do
         fail=$((fail + 1)); echo "FAIL $name:${why#;}"
     fi
 done
+# the judge itself on written print lines (tests/cases/judge/cases.txt); each case's figure
+# lines come with a meas line and another figure, both past the band, which it must pass over
+jdir=$out/judge; mkdir -p "$jdir"; j=0
+while IFS= read -r line; do
+    case "$line" in ''|'#'*) continue ;; esac
+    what=${line#*# }; set -- ${line%%#*}
+    lo=$1 hi=$2 want=$3 wworst=$4; shift 4
+    j=$((j + 1)); f=$jdir/case$j.out
+    { echo "fig = 1e9 targ= 1e9"; echo "other = -1e9"
+      for v in "$@"; do echo "fig = $v"; done; } > "$f"
+    res=$(worst fig "$lo" "$hi" "$f")
+    if [ "$want" = none ]; then
+        [ -z "$res" ]; r=$?
+    else
+        [ "${res#* }" = "$want" ] && [ "${res% *}" = "$wworst" ]; r=$?
+    fi
+    if [ $r = 0 ]; then
+        pass=$((pass + 1)); echo "pass judge $j ($what)"
+    else
+        fail=$((fail + 1)); echo "FAIL judge $j ($what): got '${res:-nothing}', wanted $wworst $want"
+    fi
+done < "$root/tests/cases/judge/cases.txt"
 # scripts/compare_shooting.sh on written outputs (tests/cases/shooting/cases.txt)
 sdir=$root/tests/cases/shooting
 while read -r a b want what; do

@@ -38,8 +38,11 @@ cycles 2 to 5. Code k's error is its phase minus code 0's minus k x 45 deg, wrap
 (-180, 180]. For example, at tt and 27 degC in run 21 code 0's OUT lags CK0 by 192.3 deg.
 180 deg of that is the driver's inversion (CLK high means OUT low), and 12.3 deg, 2.85 ns,
 is the channel's latency. Duty is the time above VHV/2, read through a comparator that is
-a ramp 1 V wide, so that a straight edge between two time points reads its crossing
-exactly. Both are integrals and stay finite under any fault (DR-2).
+a ramp 1 V wide, so that a straight edge between two time points reads its crossing. It
+is exact unless one time step holds both of the ramp's corners, which costs up to 0.27
+points over the window for edges of 4 V/ns and steps of 0.33 ns (tests/misses.md,
+channel_duty_reading). Both are integrals and
+stay finite under any fault (DR-2).
 
 ## Figures on the schematic
 

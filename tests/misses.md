@@ -5,6 +5,7 @@ named in the table is run by tests/run.sh and reported as a miss; it does not fa
 
 | case | what it shows | why it is not mended yet |
 |---|---|---|
+| channel_duty_reading | drive's and phase's duty reads 54.24 % for a waveform that is above VHV / 2 for 54.10 % of the window (fake_channel.sp, straight 2.5 ns edges). The 1 V comparator ramp reads a straight edge exactly only when no time step holds both of the ramp's corners. With steps of up to 0.33 ns, a 4 V/ns edge crosses the ramp in 0.25 ns, which bounds the error at 0.27 points over the window's 8 crossings, so the tests' duty figures carry 0.3 points | the duty row's margin is 1.9 points at its worst point (doc/channel.md), and steps of T/1000 moved the real channel's duty by at most 0.14 points (doc/runs.md). A duty from interpolated crossings of VHV / 2 would read within 0.02 points |
 
 Weaknesses found by reasoning, with no failing case written yet:
 
