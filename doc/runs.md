@@ -43,15 +43,18 @@ ld_channel's schematic (`signoff sim signoff/channel.toml BENCH --corner tt --at
 | 19 | powerup (about 95 us, two bursts) | 1 | 30.7 s |
 | 20 | driver_drive on ld_driver's schematic, then extracted | 1 | 17.3 s, 19.5 s |
 | 21 | whole `signoff run signoff/channel.toml`, the channel on its schematic (below) | 8 | 20 min 16 s |
+| 22 | `.ci/run` on a clean clone with an empty HOME, at commit 30c4e17: as run 14, plus the channel's tests, `make check-phase` and the channel's benches in the sign-off | 8 | 26 min 32 s |
 
 The phase bench first took time steps of T/250, 63.4 s at the same point. We ran its deck
 at one point (tt, 27 degC, before the logic had its delay gates) with steps of T/100,
 T/250, T/500 and T/1000. Against T/1000, T/100 read each code's error within 0.13 deg and
 duty within 0.14 points, T/250 within 0.13 deg and 0.09 points, and T/500 within 0.21 deg
 and 0.11 points. The spread does not shrink with the step, so it is the simulator's
-accuracy, about a fiftieth of the phase row's 4 deg, and we took T/100. Run 20 gives the extracted netlist's cost over the
-schematic's for the driver, 1.12; we take 1.2 for the whole channel, whose logic has more
-wired nodes, and 1.15 more for the corners, where codes 4 to 7 often take a second round.
+accuracy, about a fiftieth of the phase row's 4 deg, and we took T/100.
+
+Run 20 gives the extracted netlist's cost over the schematic's for the driver, 1.12. We
+take 1.2 for the whole channel, whose logic has more wired nodes, and 1.15 more for the
+corners, where codes 4 to 7 often take a second round.
 
 ### The whole sign-off once the channel is extracted
 
@@ -66,8 +69,9 @@ wired nodes, and 1.15 more for the corners, where codes 4 to 7 often take a seco
 | drc, lvs, pex and lef of the cells, ld_logic and ld_channel included | | 5 min |
 | total | | 194 min |
 
-That is about 97 minutes on 2 cores and, with run 9's loss to shared memory, 29 minutes on
-8. It passes 45 minutes on 2 cores, and the phase bench is 38 % of it. We would shorten
+That is about 97 minutes on 2 cores. On 8 it is 29 minutes with run 9's loss to shared
+memory, or 35 minutes with run 21's, where each run took 1.45 times its time alone. It
+passes 45 minutes on 2 cores, and the phase bench is 38 % of it. We would shorten
 phase first, in two ways. Its figures can come from cycles 1 to 4 instead of 2 to 5, since
 the shooting's test already holds cycle 1 within 5 mV of cycle 2, and the code can be
 shifted in within 15 ns with EN rising at T/4, so that a converged round takes 5.75 T
@@ -75,13 +79,14 @@ instead of 7.25 T, 21 % less. The driver's own rows (driver_*) would go once the
 rows hold on the extracted channel, since the same limits then hold the whole channel,
 which saves another 25 minutes. Even so the run stays near 77 minutes on 2 cores, so the
 budget of architecture section 4 will need either more cores in CI or the faults run at
-each row's worst point only. We have not made either change yet.
+each row's worst point only. We have not made either change yet. CI of this step on the
+schematic, run 22, already used 172 CPU minutes, so on 2 cores it would take about 86
+minutes, and the same cuts apply to it.
 
 Run 21 is the whole `signoff run signoff/channel.toml` of this step, on ld_channel's
 schematic, with a test worker's ngspice runs beside it: 20 min 16 s on 8 cores, 141 CPU
 minutes, SIGNOFF OPEN. With eight runs at once, each channel run took about 1.45 times its
-time alone (phase 64.7 s at the 12 MHz points against run 17's 45.2 s), which is why run 9
-found two cores slower than a share of eight suggests.
+time alone (phase 64.7 s on average at the 12 MHz points, against run 17's 45.2 s).
 
 | bench | runs | sum of run times |
 |---|---|---|
