@@ -10,7 +10,8 @@ drive: ld_channel at code 0 settled at {fus}, four coarse phases, OUT into 1 pF
 * the parked decay is the secant of the last two rounds, or exp(-5T/4 / tau_max) before
 * there are two. No level is taken from VHV. At most 6 rounds, where the plan has 4: with R1
 * on V5 at ss, -20 degC, the settled preset lies 4.2 V below the first guess, and the fourth
-* round still drifted 6.6 mV. The figures come from cycles 2 to 5 of the converged round.
+* round still drifted 6.6 mV (doc/runs.md, run F1). The figures come from cycles 2 to 5 of
+* the converged round.
 * No convergence: no figure, and the run is void. A crossing that never happens prints the
 * half period, a finite failing value (DR-2).
 .param tclk = 100p

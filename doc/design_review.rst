@@ -51,7 +51,7 @@ touches neither the chip nor sign-off's verdict.
        drive_fall_past and the channel_* cases (tests/run.sh). R1 on V5 on the schematic
        fails all five drive rows with finite figures (the second review, case 1). On
        ld_channel's schematic at ss, -20 degC, R1 on V5 and C1 cut to a quarter both give
-       finite failing figures (doc/runs.md, runs F1 to F4).
+       finite failing figures (doc/runs.md, runs F1 to F5).
      - covered for the benches, the planted faults open (lissomdrive:fault:\*)
    * - DR-3
      - Three fault entries cannot test five row failures

@@ -3,9 +3,11 @@
 #   check_generated.sh regenerate OUT [JOBS]   runs the command on design/sizes.tcl's first line
 #                                              and `lissomdrive schematic` into OUT
 #   check_generated.sh compare OUT [ROOT]      fails when a file of ROOT differs from OUT's
+#   check_generated.sh files                   prints the generated files that it checks
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch xschem/ld_channel.sch"
+[ "${1:-}" = files ] && { echo "$files"; exit 0; }
 mode=${1:?usage: check_generated.sh regenerate|compare OUT}
 out=${2:?usage: check_generated.sh regenerate|compare OUT}
 

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # The regeneration check on copies: the committed files pass, and each planted patch in
-# tests/cases/generated/ (a size moved by one step) must fail. Takes the regenerated folder.
+# tests/cases/generated/ (a size moved by one step, a generated schematic edited) must
+# fail. Takes the regenerated folder.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 regenerated=${1:?usage: tests/generated.sh REGENERATED}
 out=$root/build/tests/generated
-files="design/sizes.tcl xschem/ld_hv_inverter.sch xschem/ld_rc_shifter.sch xschem/ld_ls5.sch xschem/ld_channel.sch"
+files=$(bash "$root/scripts/check_generated.sh" files) && [ -n "$files" ] \
+    || { echo "FAIL generated: no list of generated files from scripts/check_generated.sh"; exit 1; }
 pass=0; fail=0
 
 copy() {

@@ -77,11 +77,11 @@ resets xretime at once, so CLK goes high and the channel parks even with the clo
 stopped (DR-8).
 
 The delay gates between the register's stages hold each stage's input for about 0.4 ns
-more after SCLK rises (0.38 ns rising and 0.40 ns falling in a deck of the gate alone
-driving one flop, at tt and 27 degC). Without them, the phase bench at sf, -20 degC (333 ps time
-steps) loaded code 1 as code 3: xreg1 took b0's new value on the same edge. A run of the
-same point with 42 ps steps loaded code 1, so the race was the simulator's, but the
-layout's SCLK wiring will skew the three clocks too, and the gates cover both.
+more after SCLK rises (doc/runs.md, run 25). Without them, the phase bench at sf, -20 degC
+with 333 ps time steps loaded code 1 as code 3, since xreg1 took b0's new value on the same
+edge (run 23). The same point with 42 ps steps loaded code 1 (run 24), so the race was the
+simulator's, but the layout's SCLK wiring will skew the three clocks too, and the gates
+cover both.
 
 ### ld_channel: SDI SCLK EN CK0 CK45 CK90 CK135 SDO OUT VDD V5 VHV VSS
 | inst | cell | connections |

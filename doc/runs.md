@@ -45,12 +45,21 @@ ld_channel's schematic (`signoff sim signoff/channel.toml BENCH --corner tt --at
 | 21 | whole `signoff run signoff/channel.toml`, the channel on its schematic (below) | 8 | 20 min 16 s |
 | 22 | `.ci/run` on a clean clone with an empty HOME, at commit 30c4e17: as run 14, plus the channel's tests, `make check-phase` and the channel's benches in the sign-off | 8 | 26 min 32 s |
 
-The phase bench first took time steps of T/250, 63.4 s at the same point. We ran its deck
-at one point (tt, 27 degC, before the logic had its delay gates) with steps of T/100,
-T/250, T/500 and T/1000. Against T/1000, T/100 read each code's error within 0.13 deg and
+The phase bench first took time steps of T/250, 63.4 s at the same point. In run 26 we ran
+its deck at one point (tt, 27 degC, before the logic had its delay gates) with steps of
+T/100, T/250, T/500 and T/1000. Against T/1000, T/100 read each code's error within 0.13 deg and
 duty within 0.14 points, T/250 within 0.13 deg and 0.09 points, and T/500 within 0.21 deg
 and 0.11 points. The spread does not shrink with the step, so it is the simulator's
-accuracy, about a fiftieth of the phase row's 4 deg, and we took T/100.
+accuracy, a twentieth of the phase row's 4 deg or less, and we took T/100.
+
+Three short runs with ngspice alone checked the shift register's hold (doc/cells.md,
+ld_logic).
+
+| # | run | what it gave |
+|---|---|---|
+| 23 | phase's deck at sf, -20 degC, 12 MHz, steps of T/250, before ld_logic had its delay gates (codes 0 and 1) | code 1 loaded as code 3 |
+| 24 | the same with steps of T/2000 | code 1 loaded as code 1 |
+| 25 | a deck of dlygate4sd3_1 alone driving one edfxtp_1, tt, 27 degC, input edges of 100 ps | delay 0.38 ns rising, 0.40 ns falling |
 
 Run 20 gives the extracted netlist's cost over the schematic's for the driver, 1.12. We
 take 1.2 for the whole channel, whose logic has more wired nodes, and 1.15 more for the
