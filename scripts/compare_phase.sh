@@ -28,9 +28,9 @@ BEGIN {
     # and 0 share the edges of OUT, whose shape cancels in the error. So 0.5 deg, an eighth
     # of the phase row, is ample. Latency keeps the shape of the edges. Each edge of OUT has
     # a longer tail after its VHV/2 crossing than before it, so the fundamental lags the
-    # middle of the crossings, by 0.96 deg at tt on the schematic (doc/runs.md, run 22's
-    # check-phase). 2 deg still catches a swapped sense (24 deg apart at tt) or a doubled
-    # latency (12 deg).
+    # middle of the crossings, by 0.96 deg at tt on the schematic (doc/runs.md, the
+    # check-phase of run 22). 2 deg still catches a swapped sense (24 deg apart at tt) or
+    # a doubled latency (12 deg).
     m = split("phase_err_deg 0.5|latency_deg 2", rows, "|")
     for (i = 1; i <= m; i++) {
         split(rows[i], r, " ")
