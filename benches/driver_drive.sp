@@ -34,13 +34,16 @@ let x = v(vhv)
 set vhvv = "$&x"
 let x = 6*$per
 set tstop = "$&x"
-let x = $per/4000
+let x = $per/250
 set tstep = "$&x"
 set conv = 0
 set k = 0
+* round 0 runs on the deck as read, later rounds re-read it with the new preset
 repeat 4
-  alterparam pgic = $pnext
-  reset
+  if $k > 0
+    alterparam pgic = $pnext
+    reset
+  end
   tran $tstep $tstop 0 $tstep
   let t1 = $per
   let t2 = 2*$per
@@ -107,10 +110,26 @@ while n < 6
 end
 let rise_ns = rise_s*1e9
 let fall_ns = fall_s*1e9
-* duty: time above VHV/2 over the 4 cycles, as an integral (never fails)
-let above = v(out) gt mid
-meas tran thigh integ above from=$&ta to=$&tb
-let duty_pct = 100*thigh/(tb - ta)
+* duty: time above VHV/2 over the 4 cycles, OUT taken as straight between time points, so
+* each crossing is interpolated (never fails)
+let last = length(time) - 1
+let before = last - 1
+let s0 = time[0,$&before]
+let s1 = time[1,$&last]
+let v0 = v(out)[0,$&before]
+let v1 = v(out)[1,$&last]
+let c0 = s0 + (ta - s0)*(s0 lt ta)
+let c0 = c0 + (tb - c0)*(c0 gt tb)
+let c1 = s1 + (ta - s1)*(s1 lt ta)
+let c1 = c1 + (tb - c1)*(c1 gt tb)
+let h = s1 - s0
+let slope = (v1 - v0)/(h + (h eq 0))
+let a = v0 + slope*(c0 - s0) - mid
+let b = v0 + slope*(c1 - s0) - mid
+let pa = a ge 0
+let pb = b ge 0
+let high = (c1 - c0)*(pa*pb + (pa ne pb)*(pa*a + pb*b)/(abs(a - b) + (a eq b)))
+let duty_pct = 100*mean(high)*length(high)/(tb - ta)
 meas tran ihv avg i(vhv) from=$&ta to=$&tb
 let ihv_avg_ua = -1e6*ihv
 let vgd = v(xdut.pg) - v(out)

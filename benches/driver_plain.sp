@@ -22,7 +22,7 @@ let x = v(nper)*1e-9
 set per = "$&x"
 let x = 40*$per
 set tstop = "$&x"
-let x = $per/4000
+let x = $per/250
 set tstep = "$&x"
 tran $tstep $tstop 0 $tstep
 let per = $per

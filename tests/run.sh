@@ -44,11 +44,14 @@ for c in "$root"/tests/cases/*.sp; do
     if [ -z "$bench" ] || [ ! -f "$deck" ]; then
         ok=0; why="no bench '$bench'"
     else
-        # title line, the corner's parameters, the case, then the rest of the bench
+        # title line, the corner's parameters, the case, then the rest of the bench. The
+        # benches' tightened LTE tolerance goes back to ngspice's default of 7 here: the
+        # stand-ins' ideal lines and switches have corners that the tight tolerance chases
+        # into steps too small to finish.
         { head -n 1 "$deck"
           echo ".param vdd=1.8 v5=5 vhv=10 fus=12e6 tau_max=0.45u"
           echo ".include $c"
-          tail -n +2 "$deck"; } > "$d/deck.sp"
+          tail -n +2 "$deck" | sed 's/^\.option trtol=1$/.option trtol=7/'; } > "$d/deck.sp"
         (cd "$d" && ngspice -b deck.sp > run.out 2>&1); rc=$?
         while read -r exp; do
             set -- $exp

@@ -1,8 +1,8 @@
-* case channel_duty_low: code 2's high half narrowed by 3.416667 ns: duty 45.9 % = 50 - 100 x 3.416667 ns x 12 MHz, just below 46 %; its pulse's centre moves half that, an error of 7.38 deg = 360 x 1.708333 ns x 12 MHz; duty +- 0.3 points, the most the bench's comparator integral errs by at steps of T/250 (tests/misses.md, channel_duty_reading)
+* case channel_duty_low: code 2's high half narrowed by 3.416667 ns: duty 45.9 % = 50 - 100 x 3.416667 ns x 12 MHz, just below 46 %; its pulse's centre moves half that, an error of 7.38 deg = 360 x 1.708333 ns x 12 MHz; duty +- 0.02 points, as channel_duty_reading reads it
 * bench: phase
-* expect: duty_pct@3 45.9 0.3
-* expect: duty_pct@4 50 0.3
+* expect: duty_pct@3 45.9 0.02
+* expect: duty_pct@4 50 0.02
 * expect: phase_err_deg@3 7.38 0.01
-* judge: duty_pct 46 54 fail 45.9 0.3
+* judge: duty_pct 46 54 fail 45.9 0.02
 .param f_dn=0 f_ca=-1 f_da=1n f_cb=-1 f_db=1n f_cd=2 f_dw=-3.416667n f_rise=2.5n f_fall=2.5n f_vo=10 f_ihv=123u f_k=0.85 f_c5=5 f_pgdip=0
 .include fake_channel.sp

@@ -5,7 +5,7 @@ named in the table is run by tests/run.sh and reported as a miss; it does not fa
 
 | case | what it shows | why it is not mended yet |
 |---|---|---|
-| channel_duty_reading | drive's and phase's duty reads 54.24 % for a waveform that is above VHV / 2 for 54.10 % of the window (fake_channel.sp, straight 2.5 ns edges). The 1 V comparator ramp reads a straight edge exactly only when no time step holds both of the ramp's corners. With steps of up to 0.33 ns, a 4 V/ns edge crosses the ramp in 0.25 ns, which bounds the error at 0.27 points over the window's 8 crossings, so the tests' duty figures carry 0.3 points | the duty row's margin is 1.9 points at its worst point (doc/channel.md), and steps of T/1000 moved the real channel's duty by at most 0.14 points (doc/runs.md). A duty from interpolated crossings of VHV / 2 would read within 0.02 points |
+| channel_phase_wrap | code 2, 179.5 deg late, reads 179.30 deg and its duty 49.89 %, against 179.5 +- 0.05 deg and 50 %. Its stand-in's edges come 117 ps before the next clock edge, and the stand-in's ideal lines and switches are simulated at ngspice's default LTE tolerance (tests/run.sh), which at the bench's steps of T/50 misplaces them by about 46 ps. The same deck with steps of T/250 reads 179.47 deg. Code 5's wrap to -179.5 deg reads within 0.001 deg | the error is the stand-in's simulation, not the measure: the sign, the wrap and the other codes read right. A stand-in with breakpoints at every delayed edge would mend it |
 
 Weaknesses found by reasoning, with no failing case written yet:
 
@@ -25,3 +25,5 @@ Weaknesses found by reasoning, with no failing case written yet:
 | the powerup bench holds VDD up from the start | a logic supply that comes up after V5 leaves CLK undefined, so clk5 and the driver are not parked while VHV ramps | add the orders of VDD to the powerup bench, or a power-on reset that parks the channel |
 | the register's hold margin rests on the delay gates of ld_logic, seen on the schematic only | the laid-out SCLK wiring may skew the three flops' clocks by more than the gates' 0.4 ns | check the extracted register's hold at sf and ss, -20 degC, once ld_logic is drawn |
 | ld_logic's EN is asynchronous to the chosen clock, and the benches raise it a quarter period before the retiming edge | an EN edge within the retime flop's setup window could leave it metastable and give a short first half-cycle | a bench that sweeps EN's rise across the retiming edge |
+| the tests run the benches' stand-ins at ngspice's default LTE tolerance (trtol 7), where the benches run at 1 | a measure that works only at the tight tolerance, or a stand-in case that passes only at the loose one, would not show | a stand-in whose ideal parts finish at trtol 1 |
+| `.ci/run` installs tcllib with `apt-get install`, which does nothing when the package is installed but damaged (a file of it removed) | CI then stops with the probe's message instead of mending the install | `apt-get install --reinstall` when the package is installed and its probe fails |
