@@ -33,10 +33,12 @@ touches neither the chip nor sign-off's verdict.
        budget of 15 s for drive and 60 s for phase (architecture section 4).
      - driver_drive shoots to the settled state (at most 4 rounds of 6 cycles), and
        driver_burst and driver_powerup run one stretch each. The channel's drive and phase
-       benches shoot the same way, with rounds that stop early until one converges, and
-       phase presets each code from the last. Run times on the schematic and the estimate
-       for the extracted channel on 2 and 8 cores are in doc/runs.md, and ``.ci/run``
-       prints CI's time.
+       benches shoot the same way. A switch holds pg at the preset until the first cycle,
+       the preset and the code move without re-reading the deck, phase presets each code
+       from the last and reads one settled cycle, and the steps are T/50 at trtol 1. Each
+       cheaper bench is held against its long form at three points (``make longform``).
+       Each bench's cost per run on one core, CI's time on 2 cores and the budget for the
+       whole release are in doc/runs.md, and ``.ci/run`` prints CI's time.
      - covered on the schematic, open for the extracted channel (channel:spec:phase,
        channel:spec:phase_mc)
    * - DR-2
@@ -45,9 +47,10 @@ touches neither the chip nor sign-off's verdict.
        void, which is no catch. C1 / 4 at ss gives no 90 % crossing, with the same result.
      - medium
      - Every crossing measure prints a finite failing value when the level is never
-       reached. Swing is max - min, and current and duty are integrals.
+       reached. Swing is max - min, current is an integral, and duty is the time above
+       VHV/2 from interpolated crossings, 0 or 100 % when there is none.
      - driver_drive and the channel's drive keep the half period when a level is never
-       reached, and phase and duty are integrals. Tests drive_no_top, drive_rise_past,
+       reached, phase is a DFT and duty a sum of times between interpolated crossings. Tests drive_no_top, drive_rise_past,
        drive_fall_past and the channel_* cases (tests/run.sh). R1 on V5 on the schematic
        fails all five drive rows with finite figures (the second review, case 1). On
        ld_channel's schematic at ss, -20 degC, R1 on V5 and C1 cut to a quarter both give

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Compares phase (a DFT over cycles 2 to 5) with phase_cross (crossing times) at one point,
+# Compares phase (a DFT over cycle 1) with phase_cross (crossing times) at one point,
 # from the ngspice logs (run.log) of one run of each at the same corner. Code 5's error is
 # the 6th phase_err_deg that phase prints.
 set -euo pipefail
@@ -24,13 +24,13 @@ BEGIN {
     bad = 0
     if (codes < 6) { printf "FAIL phase prints %d phase_err_deg lines, code 5 is the 6th\n", codes; bad = 1 }
 
-    # Tolerances in degrees. The DFT at T/100 steps reads within 0.1 to 0.2 deg, and codes 5
+    # Tolerances in degrees. The DFT reads within 0.1 deg of the long form, and codes 5
     # and 0 share the edges of OUT, whose shape cancels in the error. So 0.5 deg, an eighth
     # of the phase row, is ample. Latency keeps the shape of the edges. Each edge of OUT has
     # a longer tail after its VHV/2 crossing than before it, so the fundamental lags the
-    # middle of the crossings, by 0.96 deg at tt on the schematic (doc/runs.md, the
-    # check-phase of run 22). 2 deg still catches a swapped sense (24 deg apart at tt) or
-    # a doubled latency (12 deg).
+    # middle of the crossings, by about 1 deg at tt on the schematic (doc/runs.md, the
+    # check-phase of the CI runs). 2 deg still catches a swapped sense (24 deg apart at
+    # tt) or a doubled latency (12 deg).
     m = split("phase_err_deg 0.5|latency_deg 2", rows, "|")
     for (i = 1; i <= m; i++) {
         split(rows[i], r, " ")

@@ -10,39 +10,51 @@ hold ld_channel's schematic netlist for now (signoff's ROW/schematic items).
 
 Every bench feeds VDD from {vdd}, V5 from {v5} and VHV from {vhv}, loads OUT with 1 pF and
 drives the four coarse phases with 100 ps edges. A bench first shifts its code in on SDI
-with three SCLK pulses of 10 ns period while EN is low, so the register is loaded 30 ns
-into the run. For code k the clocks are shifted k T / 8 earlier, so that the chosen clock
-always rises at T. EN rises at 3T/4, the retime flop takes it at T, and CLK first falls at
-3T/2. Every code therefore parks for the same time before its first cycle, and the settled
-pg of one code is a good first preset for the next.
+with three SCLK pulses of 5 ns period while EN is low, so the register is loaded 15 ns
+into the run. In drive, phase and phase_cross the clocks of code k are shifted k T / 8
+earlier, so that the chosen clock always rises at T/2. EN rises at T/4, the retime flop
+takes it at T/2, and CLK first falls at T. Cycle n runs from 3T/4 + n T, with CLK high at
+its start. Every code therefore parks for the same time before its first cycle, and the
+settled pg of one code is a good first preset for the next.
 
 | bench | what it runs | prints |
 |---|---|---|
-| drive | code 0, settled by shooting on pg, figures over cycles 2 to 5 | swing_vpp, rise_ns, fall_ns, duty_pct, ihv_avg_ua, idd_avg_ua, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
+| drive | code 0, settled by shooting on pg, figures over cycles 1 and 2 | swing_vpp, rise_ns, fall_ns, duty_pct, ihv_avg_ua, idd_avg_ua, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
 | burst | code 0 from rest, 12 cycles, EN falls with CLK low, the clocks stop for ceil(2 tau_max / T) cycles and restart, EN rises, 8 cycles, EN falls with CLK high | vgs_peak_v and the PMOS and NMOS peaks apart, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
 | powerup | code 0, EN low and the clocks stopped through VHV and V5 ramps of 10 us, both orders, an 8-cycle burst 5 tau_max after the last rail | as burst, and vgs_ramp_peak_v |
-| phase | each code 0 to 7 settled by shooting | phase_err_deg and duty_pct once per code, latency_deg of code 0 |
-| phase_cross | codes 0 and 5, phase by crossing times (no row reads it) | cross_phase_err_deg, cross_latency_deg |
+| phase | each code 0 to 7 settled by shooting, figures over cycle 1 | phase_err_deg and duty_pct once per code, latency_deg of code 0 |
+| phase_cross | codes 0 and 5 as in phase, phase by crossing times (no row reads it) | cross_phase_err_deg, cross_latency_deg |
 
-The shooting follows driver_drive's, with one change. The preset is set at t = 0, but pg
-decays while the channel is parked, so a round measures pg at the start of the first three
-cycles (q0, q1, q2) and moves the preset by the gap between q0 and the extrapolated settled
-level, divided by the gain of the parked decay. That gain is the secant of the last two
-rounds, or exp(-5T/4 / tau_max) in the first. A round that has not converged stops just
-past q2, and only the converged round runs on to the end of cycle 5. We allow 6 rounds
-where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At the design's
-own points, code 0 converges in three rounds and each other code in one to three (run 21).
+The shooting follows driver_drive's, with a switch in place of the initial condition. The
+switch holds pg at the preset p until the first cycle starts at 3T/4, and then opens, so
+pg starts cycle 0 at p whatever the parked time did to it. A round reads pg at the start
+of cycles 0, 1 and 2 (q0 = p, q1, q2) and has converged when q2 and q1 are within 5 mV.
+Otherwise the first round's next preset is the settled level that the geometric settling
+extrapolates, q* = q2 + (q2 - q1) r / (1 - r) with r = (q2 - q1) / (q1 - q0). Later rounds
+move p by (q* - q1) / g, where g is the secant of q1 over p of the last two rounds. The
+preset and the code are moved with `alter`, so no round re-reads the deck. We allow 6
+rounds where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At tt and
+27 degC, code 0 converges in two rounds and each other code in one.
+
+A deck whose channel has no node xdut.xdrv.pg would leave the switch on a node of its own,
+so each deck checks after its first operating point that the preset drives a current, and
+voids the run if it does not.
 
 The phase of a code is the delay angle of OUT's fundamental against CK0's, from a DFT over
-cycles 2 to 5. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to
-(-180, 180]. For example, at tt and 27 degC in run 21 code 0's OUT lags CK0 by 192.3 deg.
-180 deg of that is the driver's inversion (CLK high means OUT low), and 12.3 deg, 2.85 ns,
-is the channel's latency. Duty is the time above VHV/2, read through a comparator that is
-a ramp 1 V wide, so that a straight edge between two time points reads its crossing. It
-is exact unless one time step holds both of the ramp's corners, which costs up to 0.27
-points over the window for edges of 4 V/ns and steps of 0.33 ns (tests/misses.md,
-channel_duty_reading). Both are integrals and
-stay finite under any fault (DR-2).
+cycle 1. Cycle 1 is the cycle whose drift the shooting holds under 5 mV, and in the settled
+state it stands for every later cycle. Between time points we take OUT and CK0 as straight
+lines, and the DFT integrates each piece exactly, so the reading does not depend on the
+step. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to (-180, 180].
+For example, at tt and 27 degC code 0's OUT lags CK0 by about 192 deg. 180 deg of that is
+the driver's inversion (CLK high means OUT low), and about 12 deg, 2.8 ns, is the
+channel's latency. Duty is the time above VHV/2, with each crossing interpolated on the
+same straight pieces. Both stay finite under any fault (DR-2).
+
+The benches take steps of up to T/50 with ngspice's LTE tolerance trtol at 1 where its
+default is 7. The tolerance matters more than the step. At tt and 27 degC, our phase deck
+at trtol 7 read code 0's latency as 12.55 deg with steps of T/50, 12.37 deg at T/100,
+12.28 deg at T/1000 and 12.07 deg at T/4000. At trtol 1 it read 12.07 to 12.09 deg at
+every step from T/50 to T/4000 (doc/runs.md, the step study).
 
 ## Figures on the schematic
 
