@@ -11,8 +11,11 @@
 #                                 limit) gives that verdict (and is WORST +- TOL); no NAME fails
 # NAME@N and judge read print lines only ('NAME = VALUE', three fields).
 # A case listed in tests/misses.md is a known miss: it is run and reported, and does not fail.
+# The decks run JOBS at a time (the argument, or nproc); the cases are judged in name order.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+jobs=${1:-$(nproc)}
+case "$jobs" in ''|*[!0-9]*|0) echo "FAIL run.sh: JOBS '$jobs' is not a whole number from 1"; exit 1 ;; esac
 out=$root/build/tests
 rm -rf "$out"; mkdir -p "$out"
 pass=0; fail=0; missed=0
@@ -34,22 +37,40 @@ worst() { awk -v n="$1" -v lo="$2" -v hi="$3" '
         if (!seen || m < wm) { wm = m; wv = $3; seen = 1 }
     }
     END { if (seen) print wv, (wm >= 0 ? "pass" : "fail") }' "$4"; }
+# the cases' decks, each in its own folder, JOBS at a time; a run's exit status goes to
+# its folder's status file
 for c in "$root"/tests/cases/*.sp; do
     name=$(basename "$c" .sp)
     case "$name" in fake_*) continue ;; esac
     bench=$(sed -n 's/^\* bench: *//p' "$c")
     deck=$root/benches/$bench.sp
     d=$out/$name; mkdir -p "$d"
-    ok=1; why=""
-    if [ -z "$bench" ] || [ ! -f "$deck" ]; then
-        ok=0; why="no bench '$bench'"
-    else
+    [ -n "$bench" ] && [ -f "$deck" ] || continue
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
+    {
         # title line, the corner's parameters, the case, then the rest of the bench
         { head -n 1 "$deck"
           echo ".param vdd=1.8 v5=5 vhv=10 fus=12e6 tau_max=0.45u"
           echo ".include $c"
           tail -n +2 "$deck"; } > "$d/deck.sp"
-        (cd "$d" && ngspice -b deck.sp > run.out 2>&1); rc=$?
+        (cd "$d" && ngspice -b deck.sp > run.out 2>&1); echo $? > "$d/status"
+    } &
+done
+wait
+
+for c in "$root"/tests/cases/*.sp; do
+    name=$(basename "$c" .sp)
+    case "$name" in fake_*) continue ;; esac
+    bench=$(sed -n 's/^\* bench: *//p' "$c")
+    deck=$root/benches/$bench.sp
+    d=$out/$name
+    ok=1; why=""
+    rc=$(cat "$d/status" 2>/dev/null)
+    if [ -z "$bench" ] || [ ! -f "$deck" ]; then
+        ok=0; why="no bench '$bench'"
+    elif [[ ! $rc =~ ^[0-9]+$ ]]; then
+        ok=0; why="; no exit status of ngspice in $d/status"
+    else
         while read -r exp; do
             set -- $exp
             if [ "$1" = fail ]; then

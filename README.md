@@ -59,6 +59,6 @@ signoff/pending lists each of them.
 | layout/ | Magic Tcl, one script per cell |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | channel.toml, the locked limits, pending, crossings.toml (the runs of doc/runs.md outside the locked corners) |
-| tests/ | tests of the benches' measures (run.sh), of the phase comparison (phase_check.sh), of CI's probes (ci_run.sh), the tool's tcltests (tcl/), their inputs (cases/), misses.md |
+| tests/ | tests of the benches' measures (run.sh), of the phase comparison (phase_check.sh), of CI's probes (ci_run.sh), of the two runners (runners.sh), the tool's tcltests (tcl/), their inputs (cases/), misses.md |
 | doc/ | sizing.md (the tool, its predictions beside extraction), cells.md (ports, devices, layout rules), channel.md (the channel's benches and its figures on the schematic), driver.md (the first-cut sizing), runs.md (run times), dll.md (the DLL, not built), design_review.rst (each finding of the plan's reviews and what covers it) |
 | scripts/ | netlisting (xschem), layout (Magic), the shooting and phase comparisons, the area table, the regeneration check, the benches' tau_max |
