@@ -45,11 +45,14 @@ signoff: all
 	signoff run signoff/channel.toml
 	mv build/commit.txt build/signoff/channel/commit.txt
 
-unit: build/ld_ls5.spice
-	bash tests/run.sh
+# The device tables are built once here and shared by the tcltests, check-generated's search,
+# reference and compare. predict.test builds its own where it tests the rebuild.
+unit: build/ld_ls5.spice devices
+	bash tests/run.sh $(JOBS)
 	bash tests/phase_check.sh
 	bash tests/ci_run.sh
-	tclsh tests/tcl/all.tcl
+	bash tests/runners.sh
+	tclsh tests/tcl/all.tcl $(JOBS)
 
 # CI: unit tests, the build, the whole sign-off (exit 1 on SIGNOFF FAIL, 2 on ERROR), the
 # tool's reference and its comparison with the sign-off's figures, then the open list.
