@@ -11,7 +11,7 @@
 #                                 limit) gives that verdict (and is WORST +- TOL); no NAME fails
 # NAME@N and judge read print lines only ('NAME = VALUE', three fields).
 # A case listed in tests/misses.md is a known miss: it is run and reported, and does not fail.
-# The decks run JOBS at a time (the argument, or nproc); the cases are judged in name order.
+# The decks run JOBS at a time (the argument, or nproc), and the cases are judged in name order.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 jobs=${1:-$(nproc)}
@@ -37,8 +37,7 @@ worst() { awk -v n="$1" -v lo="$2" -v hi="$3" '
         if (!seen || m < wm) { wm = m; wv = $3; seen = 1 }
     }
     END { if (seen) print wv, (wm >= 0 ? "pass" : "fail") }' "$4"; }
-# the cases' decks, each in its own folder, JOBS at a time; a run's exit status goes to
-# its folder's status file
+# the cases' decks, JOBS at a time, each run's exit status in its folder's status file
 for c in "$root"/tests/cases/*.sp; do
     name=$(basename "$c" .sp)
     case "$name" in fake_*) continue ;; esac

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Tests of the runners tests/run.sh and tests/tcl/all.tcl on copies with stand-in cases. Both
-# run their cases several at a time; the report must come in name order whatever finishes
+# run their cases several at a time. The report must come in name order whatever finishes
 # first, a case whose run cannot report must fail, and a garbled JOBS must stop the runner.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
