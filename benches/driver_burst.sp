@@ -17,22 +17,27 @@ Vdd vdd 0 {vdd}
 V5 v5 0 {v5}
 Vhv vhv 0 {vhv}
 Vss vss 0 0
-* free-running clock, falling at t0 + n T; the gate switches only while it is high
-Vp p 0 pulse({vdd} 0 {t0} {tclk} {tclk} {per/2-tclk} {per})
-Vg g 0 pwl(0 0 {t0-per/4} 0 {t0-per/4+1n} 1 {t1-per/4} 1 {t1-per/4+1n} 0
-+ {t2-per/4} 0 {t2-per/4+1n} 1 {t3-per/4} 1 {t3-per/4+1n} 0)
-Bclk clk 0 V = v(g) > 0.5 ? v(p) : {vdd}
+* the clock as two trains in series, 12 falls from t0 and 8 from t2, parked high between
+Vclk clk clkb pulse({vdd} 0 {t0} {tclk} {tclk} {per/2-tclk} {per} 12)
+Vclkb clkb 0 pulse(0 {-vdd} {t2} {tclk} {tclk} {per/2-tclk} {per} 8)
 xdut clk out vdd v5 vhv vss ld_driver
 Cload out 0 1p
-* the run length in ns, carried into .control as a node voltage
+* the run length and the period in ns, carried into .control as node voltages
 Vend nend 0 {tend*1e9}
+Vper nper 0 {1e9*per}
 .ic v(xdut.pg)={vhv}
+* clk5 kicks up to 0.08 V above V5 for 0.1 ns as it starts to fall. The default trtol steps
+* over most of the kick and fixed steps of 25 ps read it up to 13 mV low, so trtol is tight
+* and the step is free up to T/20.
+.options trtol=0.2
 .control
 set noaskquit
 op
 let x = v(nend)*1e-9
 set tstop = "$&x"
-tran 25p $tstop 0 25p
+let x = v(nper)*1e-9/20
+set tstep = "$&x"
+tran $tstep $tstop 0 $tstep
 let vgsp = abs(v(xdut.pg) - v(vhv))
 let vgsn = abs(v(xdut.clk5) - v(vss))
 meas tran m_vgsp max vgsp

@@ -36,12 +36,10 @@ Vdd vdd 0 {vdd}
 V5 v5 0 pwl(0 0 {t_a1} 0 {t_a2} {v5} {t_a5} {v5} {t_a6} 0 {t_b2} 0 {t_b3} {v5} {t_b4} {v5} {t_b5} 0)
 Vhv vhv 0 pwl(0 0 {t_a2} 0 {t_a3} {vhv} {t_a4} {vhv} {t_a5} 0 {t_b1} 0 {t_b2} {vhv} {t_b5} {vhv} {t_b6} 0)
 Vss vss 0 0
-* two 8-cycle bursts, each starting 5 tau_max after the last rail settled
-Vpa pa 0 pulse({vdd} 0 {t_ac} {tclk} {tclk} {per/2-tclk} {per})
-Vpb pb 0 pulse({vdd} 0 {t_bc} {tclk} {tclk} {per/2-tclk} {per})
-Vg g 0 pwl(0 0 {t_ac-per/4} 0 {t_ac-per/4+1n} 1 {t_ac+8*per-per/4} 1 {t_ac+8*per-per/4+1n} 0
-+ {t_bc-per/4} 0 {t_bc-per/4+1n} 2 {t_bc+8*per-per/4} 2 {t_bc+8*per-per/4+1n} 0)
-Bclk clk 0 V = v(g) > 1.5 ? v(pb) : (v(g) > 0.5 ? v(pa) : {vdd})
+* two 8-cycle bursts, each starting 5 tau_max after the last rail settled: two trains of 8
+* falls in series, so that the clock has no edge through the ramps
+Vclka clk clkb pulse({vdd} 0 {t_ac} {tclk} {tclk} {per/2-tclk} {per} 8)
+Vclkb clkb 0 pulse(0 {-vdd} {t_bc} {tclk} {tclk} {per/2-tclk} {per} 8)
 xdut clk out vdd v5 vhv vss ld_driver
 Cload out 0 1p
 Vend nend 0 {tend*1e9}
@@ -53,6 +51,9 @@ Vwd nwd 0 {t_b4*1e9}
 * part A's VHV ramp up, with V5 on and the clock parked: the case of the hand equation
 Vwe nwe 0 {t_a2*1e9}
 Vwf nwf 0 {t_ac*1e9}
+* clk5 kicks up to 0.08 V above V5 for 0.1 ns as it starts to fall. The default trtol steps
+* over most of the kick, so trtol is tight.
+.options trtol=0.2
 .control
 set noaskquit
 op
@@ -70,7 +71,9 @@ let x = v(nwe)*1e-9
 set we = "$&x"
 let x = v(nwf)*1e-9
 set wf = "$&x"
-tran 1n $tstop 0 2n
+* a 200 ns step limit through the ramps; the clock's edges and trtol set finer steps in the
+* bursts
+tran 1n $tstop 0 200n
 let vgsp = abs(v(xdut.pg) - v(vhv))
 let vgsn = abs(v(xdut.clk5) - v(vss))
 meas tran m_vgsp max vgsp

@@ -60,6 +60,9 @@ Vwa nwa 0 {t_ac*1e9}
 Vwb nwb 0 {t_a4*1e9}
 Vwc nwc 0 {t_bc*1e9}
 Vwd nwd 0 {t_b4*1e9}
+* clk5 kicks about 0.1 V above V5 for 0.1 ns as it starts to fall. The default trtol steps
+* over the kick, so trtol is tight.
+.options trtol=0.2
 .control
 set noaskquit
 op
@@ -73,8 +76,9 @@ let x = v(nwc)*1e-9
 set wc = "$&x"
 let x = v(nwd)*1e-9
 set wd = "$&x"
-* a 10 ns step limit through the ramps; the sources' edges set finer steps in the bursts
-tran 2n $tstop 0 10n
+* a 200 ns step limit through the ramps; the sources' edges and trtol set finer steps in
+* the bursts
+tran 2n $tstop 0 200n
 let vgsp = abs(v(xdut.xdrv.pg) - v(vhv))
 let vgsn = abs(v(xdut.xdrv.clk5) - v(vss))
 meas tran m_vgsp max vgsp

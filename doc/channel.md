@@ -19,7 +19,7 @@ pg of one code is a good first preset for the next.
 | bench | what it runs | prints |
 |---|---|---|
 | drive | code 0, settled by shooting on pg, figures over cycles 2 to 5 | swing_vpp, rise_ns, fall_ns, duty_pct, ihv_avg_ua, idd_avg_ua, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
-| burst | code 0 from rest, 12 cycles, EN falls with CLK low, the clocks stop for ceil(2 tau_max / T) cycles and restart, EN rises, 8 cycles, EN falls with CLK high | vgs_peak_v and the PMOS and NMOS peaks apart, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
+| burst | code 0 from rest, 8 cycles, EN falls with CLK low, the clocks stop for ceil(2 tau_max / T) cycles and restart, EN rises, 2 cycles, EN falls with CLK high | vgs_peak_v and the PMOS and NMOS peaks apart, vgd_peak_v, vgs_pos_peak_v, vc1_peak_v |
 | powerup | code 0, EN low and the clocks stopped through VHV and V5 ramps of 10 us, both orders, an 8-cycle burst 5 tau_max after the last rail | as burst, and vgs_ramp_peak_v |
 | phase | each code 0 to 7 settled by shooting | phase_err_deg and duty_pct once per code, latency_deg of code 0 |
 | phase_cross | codes 0 and 5, phase by crossing times (no row reads it) | cross_phase_err_deg, cross_latency_deg |
