@@ -41,6 +41,8 @@ Vtclk ntclk 0 {1e12*tclk}
 * LTE tolerance tightened from 7: with steps of up to T/50 it keeps each figure within a
 * tenth of its margin of the same deck at T/1000 (doc/runs.md, the long-form comparison)
 .option trtol=1
+* the sparse solver, 15 % faster here with the same figures (doc/runs.md, the step study)
+.option klu
 .control
 set noaskquit
 op
