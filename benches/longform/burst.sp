@@ -1,0 +1,75 @@
+burst: ld_channel at code 0 from rest, 12 cycles, EN falls mid-cycle, clocks stop and restart
+* Long form: main's deck at b4a7604 with the step T/1000 in place of T/250, nothing else.
+* From rest: EN low, the channel parked (CLK high, clk5 high, OUT low, pg at VHV), code 0
+* shifted in on SDI and SCLK. EN rises at 3T/4 and is retimed on CK0's rise at T; OUT's
+* first high half-cycle starts at 3T/2. After 12 whole cycles EN falls in the middle of the
+* 13th high half of OUT (CLK low), which parks the channel at once. The four clocks stop low
+* at 15T for ceil(2 tau_max / T) cycles and restart; EN rises again 3T/4 later, the channel
+* runs 8 cycles, EN falls with CLK high, and 2 parked cycles end the run.
+* vgs_peak_v is the peak |Vgs| of either driver transistor over the whole run (PMOS pg - VHV
+* either sign, NMOS clk5); the PMOS and NMOS peaks, the PMOS gate to OUT, the positive Vgs
+* and C1's voltage are printed too (the second review, case 3). tau_max comes from
+* design/sizes.tcl through build/sizes.spice ([spice] include of channel.toml).
+.param tclk = 100p
+.param per = {1/fus}
+.param tsclk = 10n
+.param nstop = {ceil(2*tau_max/per)}
+.param t_off = {15*per - per/16}
+.param t_on = {t_off + nstop*per}
+.param t_en2 = {t_on + per/16 + 0.75*per}
+.param t_en2_off = {t_on + per/16 + 9.25*per}
+.param tend = {t_on + per/16 + 11*per}
+Vdd vdd 0 {vdd}
+V5 v5 0 {v5}
+Vhv vhv 0 {vhv}
+Vss vss 0 0
+* free-running phases, gated off while all four are low (in the last eighth of CK0's period)
+Vp0 p0 0 pulse(0 {vdd} {per - tclk/2} {tclk} {tclk} {per/2-tclk} {per})
+Vp45 p45 0 pulse(0 {vdd} {per*9/8 - tclk/2} {tclk} {tclk} {per/2-tclk} {per})
+Vp90 p90 0 pulse(0 {vdd} {per*10/8 - tclk/2} {tclk} {tclk} {per/2-tclk} {per})
+Vp135 p135 0 pulse(0 {vdd} {per*11/8 - tclk/2} {tclk} {tclk} {per/2-tclk} {per})
+Vg g 0 pwl(0 1 {t_off} 1 {t_off+1n} 0 {t_on} 0 {t_on+1n} 1)
+Bck0 ck0 0 V = v(g) > 0.5 ? v(p0) : 0
+Bck45 ck45 0 V = v(g) > 0.5 ? v(p45) : 0
+Bck90 ck90 0 V = v(g) > 0.5 ? v(p90) : 0
+Bck135 ck135 0 V = v(g) > 0.5 ? v(p135) : 0
+Vsclk sclk 0 pulse(0 {vdd} {tsclk/2 - tclk/2} {tclk} {tclk} {tsclk/2-tclk} {tsclk} 3)
+Vsdi sdi 0 0
+Ven en 0 pwl(0 0 {0.75*per} 0 {0.75*per+tclk} {vdd} {13.75*per} {vdd} {13.75*per+tclk} 0
++ {t_en2} 0 {t_en2+tclk} {vdd} {t_en2_off} {vdd} {t_en2_off+tclk} 0)
+xdut sdi sclk en ck0 ck45 ck90 ck135 sdo out vdd v5 vhv vss ld_channel
+Cload out 0 1p
+* the run length and the period in ns, carried into .control as node voltages
+Vend nend 0 {tend*1e9}
+Vper nper 0 {1e9*per}
+.ic v(xdut.xdrv.pg)={vhv}
+.control
+set noaskquit
+op
+let x = v(nend)*1e-9
+set tstop = "$&x"
+let x = v(nper)*1e-9/1000
+set tstep = "$&x"
+tran $tstep $tstop 0 $tstep
+let vgsp = abs(v(xdut.xdrv.pg) - v(vhv))
+let vgsn = abs(v(xdut.xdrv.clk5) - v(vss))
+meas tran m_vgsp max vgsp
+meas tran m_vgsn max vgsn
+let vgs_peak_v = m_vgsp
+if m_vgsn > m_vgsp
+  let vgs_peak_v = m_vgsn
+end
+let vgd = v(xdut.xdrv.pg) - v(out)
+let vgspos = v(xdut.xdrv.pg) - v(vhv)
+let vc1 = abs(v(xdut.xdrv.pg) - v(xdut.xdrv.clk5))
+meas tran m_vgd max vgd
+meas tran m_vgspos max vgspos
+meas tran m_vc1 max vc1
+let vgd_peak_v = m_vgd
+let vgs_pos_peak_v = m_vgspos
+let vc1_peak_v = m_vc1
+let vgs_pmos_peak_v = m_vgsp
+let vgs_nmos_peak_v = m_vgsn
+print vgs_peak_v vgs_pmos_peak_v vgs_nmos_peak_v vgd_peak_v vgs_pos_peak_v vc1_peak_v
+.endc
+.end
