@@ -48,6 +48,7 @@ signoff: all
 unit: build/ld_ls5.spice
 	bash tests/run.sh
 	bash tests/phase_check.sh
+	bash tests/longform.sh
 	bash tests/ci_run.sh
 	tclsh tests/tcl/all.tcl
 
@@ -110,3 +111,12 @@ area:
 
 clean:
 	rm -rf build
+
+# Each changed bench against its long form (signoff/longform.toml, steps of T/1000) at tt
+# 27 degC, ss -20 degC and ff 85 degC (architecture section 4). Outside CI. A long run is
+# kept while its deck, the configuration and the design's sources are the same.
+.PHONY: longform
+longform: all
+	bash scripts/longform.sh long build/longform/long $(JOBS)
+	bash scripts/longform.sh short build/longform/short $(JOBS)
+	python3 scripts/compare_longform.py build/longform/long build/longform/short

@@ -46,6 +46,9 @@ signoff/pending lists each of them.
    gives the options. `make size` and `make schematic` rewrite design/sizes.tcl and the
    generated schematics, `make compare` the generated table of doc/sizing.md and
    design/calibration.tcl, and `make area` design/area.tcl.
+4. `make longform` (outside CI): each bench's short form in benches/ against its long form
+   in benches/longform/ at tt 27 degC, ss -20 degC and ff 85 degC, by the rule in
+   doc/channel.md's section on long forms. Acceptance: exit 0.
 
 ## Layout of the repository
 

@@ -81,3 +81,67 @@ errors of -0.30 to 0.36 deg and duties of 48.72 to 49.87 % over the 8 codes. Cod
 latency over the samples has a mean of 12.36 deg and a standard deviation of 0.083 deg
 (19 ps), which is the channel-to-channel skew that the datasheet will quote once the
 channel is extracted.
+
+## Long forms
+
+We make the benches cheaper with shorter stretches, larger steps and fewer shooting rounds,
+and each changed bench must still give the same figures (architecture section 4). A bench's
+long form is its deck on main at b4a7604 with a step of T/1000 or finer and nothing else
+changed. The long forms are in benches/longform/, named by signoff/longform.toml, which
+includes the locked limits. `make longform` runs the long and the short forms of seven
+benches at tt 27 degC, ss -20 degC and ff 85 degC, JOBS at a time, and compares them with
+scripts/compare_longform.py.
+
+| bench | step on main | long form |
+|---|---|---|
+| drive | T/250 | T/1000 |
+| phase | T/100 | T/1000 |
+| burst | T/250 | T/1000 |
+| powerup | 2 ns, at most 10 ns | T/1000 of its 12 MHz bursts |
+| driver_drive | T/4000 | unchanged |
+| driver_burst | 25 ps, T/3333 at 12 MHz | unchanged |
+| driver_powerup | 1 ns, at most 2 ns | T/1000 |
+
+Each figure of a short form must come within a tenth of the long form's distance to its
+limit at that point, and never further than 0.15 deg for a phase or 0.15 points for a duty.
+For example, code 3's phase error at ss -20 degC reads -0.048 deg in the long form. A tenth
+of its distance to -4 deg is 0.40 deg, so the 0.15 deg bound holds there. A rise time of
+3.27 ns against its 5 ns limit may move by 0.17 ns. The limits are the rows' in
+signoff/channel.toml and the locked file it includes, stretch rows left out. Phase and duty
+are compared code by code, so the comparison picks no worst.
+
+Figures that no row reads are compared too where a tolerance makes sense.
+
+| figure | benches | tolerance |
+|---|---|---|
+| duty_pct | drive | the duty row's limits, as phase's duty_pct |
+| vgs_pmos_peak_v, vgs_nmos_peak_v, vgs_pos_peak_v, vgs_ramp_peak_v, vgs_vhv_up_v | burst, powerup and the driver's benches | the stress row of the same bench (drive and driver_drive take burst's and driver_burst's), since each is a part of that peak |
+| latency_deg | phase | 0.15 deg, until its band is set |
+| vgd_peak_v, vc1_peak_v, vsg_on_v, vsg_on_peak_v, pg_pp_v | all that print them | 0.05 V, until the device-range study sets a range |
+| k_ratio | driver_drive | 0.005, which moves k V5 by 0.025 V |
+| ls_rise_delay_ns, ls_fall_delay_ns, out_rise_delay_ns, out_fall_delay_ns | driver_drive | 0.05 ns, since a rise and a fall delay 0.05 ns apart move the duty budget by 0.12 points |
+
+We do not compare drive's idd_avg_ua, which has no limit and which nothing reads, nor the
+measures a bench keeps for its own steps (the shooting's q0 to q2, the DFT's integrals, the
+crossing times). phase_cross and driver_plain are second computations that
+`make check-phase` and `make check-shooting` hold at tt, and have no long form.
+
+The script reads the figures from each run's ngspice log, which scripts/longform.sh copies
+to build/longform/FORM/BENCH/POINT/run.log. We read the log and not values.csv, since
+values.csv holds only what a row reads. Each line gives the bench, the point, the figure,
+the long and the short form's values, their difference, the tolerance and pass or fail.
+A figure missing in either form, printed twice or not a finite number fails, and so do all
+figures of a run whose transient aborted, since ngspice still runs the lines after an
+abort and prints figures of the part it simulated. The script exits 1 on any fail and 2
+when the limits cannot be read.
+
+A long run is kept in build/longform/long while its deck, signoff/longform.toml, the point
+and the design's sources (design/sizes.tcl, the schematics and symbols, the layout
+scripts) stay the same. A run that signoff did not end with exit 0 runs again. The short
+forms run every time.
+
+powerup's long form does not run yet. At T/1000 ngspice stops with "timestep too small" at
+36.079 us, the end of part A's VHV ramp down, at all three points. It stops there too at
+steps from T/1001 to T/2000, with Gear integration, with 100 Newton iterations a step and
+with reltol 1e-4, while T/500 and T/250 run through (doc/runs.md, long forms). Until a long
+form runs, every powerup figure fails the comparison, as a check that cannot run must.
