@@ -1,5 +1,5 @@
 burst: ld_channel at code 0 from rest, 12 cycles, EN falls mid-cycle, clocks stop and restart
-* Long form: main's deck at b4a7604 with the step T/1000 in place of T/250, nothing else.
+* Long form: main's deck at b4a7604 with the step T/1000 in place of T/250 and trtol 0.05.
 * From rest: EN low, the channel parked (CLK high, clk5 high, OUT low, pg at VHV), code 0
 * shifted in on SDI and SCLK. EN rises at 3T/4 and is retimed on CK0's rise at T; OUT's
 * first high half-cycle starts at 3T/2. After 12 whole cycles EN falls in the middle of the
@@ -43,6 +43,9 @@ Cload out 0 1p
 Vend nend 0 {tend*1e9}
 Vper nper 0 {1e9*per}
 .ic v(xdut.xdrv.pg)={vhv}
+* the clk5 spike at the start of its fall lasts about 0.1 ns: only a tight LTE tolerance
+* places steps on it
+.option trtol=0.05
 .control
 set noaskquit
 op

@@ -1,5 +1,5 @@
 drive: ld_channel at code 0 settled at {fus}, four coarse phases, OUT into 1 pF
-* Long form: main's deck at b4a7604 with the step T/1000 in place of T/250, nothing else.
+* Long form: main's deck at b4a7604 with the step T/4000 in place of T/250, nothing else.
 * The code is shifted in on SDI and SCLK while EN is low; EN rises at 3T/4 and the retime
 * flop starts the chosen clock at T, so OUT's first high half-cycle starts at 3T/2. Cycle n
 * spans 5T/4 + n T .. 9T/4 + n T, with CLK high at its start, as in driver_drive.
@@ -56,7 +56,7 @@ let x = v(vhv)
 set vhvv = "$&x"
 let x = 29*$per/4
 set tstop = "$&x"
-let x = $per/1000
+let x = $per/4000
 set tstep = "$&x"
 let x = 13*$per/4 + $per/50
 set tcheck = "$&x"

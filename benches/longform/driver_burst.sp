@@ -1,5 +1,5 @@
 driver_burst: ld_driver from rest, 12 cycles, clock stopped high for two tau, 8 more cycles
-* Long form: main's deck at b4a7604 unchanged, since its 25 ps step is T/3333 at 12 MHz.
+* Long form: main's deck at b4a7604 with trtol 0.05; its 25 ps step is T/3333 at 12 MHz.
 * From rest: clock parked high, clk5 high, OUT low, pg at VHV. The clock starts after 2
 * parked cycles, runs 12 cycles, stops high for ceil(2 tau_max / T) cycles, restarts for 8
 * cycles and parks again. vgs_peak_v is the peak |Vgs| of either driver transistor over the
@@ -28,6 +28,9 @@ Cload out 0 1p
 * the run length in ns, carried into .control as a node voltage
 Vend nend 0 {tend*1e9}
 .ic v(xdut.pg)={vhv}
+* the clk5 spike at the start of its fall lasts about 0.1 ns: only a tight LTE tolerance
+* places steps on it
+.option trtol=0.05
 .control
 set noaskquit
 op

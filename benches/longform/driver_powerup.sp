@@ -1,5 +1,5 @@
 driver_powerup: ld_driver with the clock parked high while VHV and V5 ramp in both orders
-* Long form: main's deck at b4a7604 with the step T/1000 (3 lines and Vper) for 1 ns and 2 ns.
+* Long form: main's deck at b4a7604 with trtol 0.05, its steps unchanged.
 * VHV ramps 0-10-0 V in 10 us each, with the clock parked high (architecture section 1).
 * V5 ramps in 10 us too: the plan set no V5 ramp, and a fast V5 step with VHV up lifts pg
 * by k V5 (the second review, case 3), so the operating rules (doc/driver.md) state 10 us
@@ -46,7 +46,6 @@ Bclk clk 0 V = v(g) > 1.5 ? v(pb) : (v(g) > 0.5 ? v(pa) : {vdd})
 xdut clk out vdd v5 vhv vss ld_driver
 Cload out 0 1p
 Vend nend 0 {tend*1e9}
-Vper nper 0 {1e9*per}
 * the bursts' windows (ns), so that the ramps' own stress is printed apart
 Vwa nwa 0 {(t_ac - per/4)*1e9}
 Vwb nwb 0 {t_a4*1e9}
@@ -55,6 +54,9 @@ Vwd nwd 0 {t_b4*1e9}
 * part A's VHV ramp up, with V5 on and the clock parked: the case of the hand equation
 Vwe nwe 0 {t_a2*1e9}
 Vwf nwf 0 {t_ac*1e9}
+* the clk5 spike at the start of its fall lasts about 0.1 ns: only a tight LTE tolerance
+* places steps on it
+.option trtol=0.05
 .control
 set noaskquit
 op
@@ -72,9 +74,7 @@ let x = v(nwe)*1e-9
 set we = "$&x"
 let x = v(nwf)*1e-9
 set wf = "$&x"
-let x = v(nper)*1e-9/1000
-set tstep = "$&x"
-tran $tstep $tstop 0 $tstep
+tran 1n $tstop 0 2n
 let vgsp = abs(v(xdut.pg) - v(vhv))
 let vgsn = abs(v(xdut.clk5) - v(vss))
 meas tran m_vgsp max vgsp

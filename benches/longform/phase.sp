@@ -1,5 +1,5 @@
 phase: ld_channel at each of the 8 codes settled at {fus}, phase and duty of OUT
-* Long form: main's deck at b4a7604 with the step T/1000 in place of T/100, nothing else.
+* Long form: main's deck at b4a7604 with the step T/4000 in place of T/100, nothing else.
 * Each code is shifted in on SDI and SCLK while EN is low, and EN rises at 3T/4, as in the
 * drive bench. The clocks are shifted by the code (k T / 8 earlier) so that the chosen clock
 * always rises at T: every code then parks for the same time, and the settled preset of one
@@ -47,7 +47,7 @@ let x = v(vhv)
 set vhvv = "$&x"
 let x = 29*$per/4
 set tstop = "$&x"
-let x = $per/1000
+let x = $per/4000
 set tstep = "$&x"
 let x = 13*$per/4 + $per/50
 set tcheck = "$&x"

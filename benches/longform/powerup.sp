@@ -1,5 +1,5 @@
 powerup: ld_channel parked while VHV and V5 ramp in both orders, 8 cycles after the wait rule
-* Long form: main's deck at b4a7604 with the step T/1000 (3 lines and Vper) for 2 ns and 10 ns.
+* Long form: main's deck at b4a7604 with trtol 0.05, its steps unchanged.
 * VDD is up from the start and code 0 is shifted in at once; EN is low and the clocks are
 * stopped low through every ramp. VHV ramps 0-10-0 V in 10 us each (architecture section 1)
 * and V5 in 10 us too, as the operating rules of doc/driver.md state.
@@ -56,12 +56,14 @@ Ven en 0 pwl(0 0 {t_ac+0.25*per} 0 {t_ac+0.25*per+tclk} {vdd} {t_ac+9.25*per} {v
 xdut sdi sclk en ck0 ck45 ck90 ck135 sdo out vdd v5 vhv vss ld_channel
 Cload out 0 1p
 Vend nend 0 {tend*1e9}
-Vper nper 0 {1e9*per}
 * the bursts' windows (ns), so that the ramps' own stress is printed apart
 Vwa nwa 0 {t_ac*1e9}
 Vwb nwb 0 {t_a4*1e9}
 Vwc nwc 0 {t_bc*1e9}
 Vwd nwd 0 {t_b4*1e9}
+* the clk5 spike at the start of its fall lasts about 0.1 ns: only a tight LTE tolerance
+* places steps on it
+.option trtol=0.05
 .control
 set noaskquit
 op
@@ -76,9 +78,7 @@ set wc = "$&x"
 let x = v(nwd)*1e-9
 set wd = "$&x"
 * a 10 ns step limit through the ramps; the sources' edges set finer steps in the bursts
-let x = v(nper)*1e-9/1000
-set tstep = "$&x"
-tran $tstep $tstop 0 $tstep
+tran 2n $tstop 0 10n
 let vgsp = abs(v(xdut.xdrv.pg) - v(vhv))
 let vgsn = abs(v(xdut.xdrv.clk5) - v(vss))
 meas tran m_vgsp max vgsp
