@@ -23,6 +23,9 @@ Cload out 0 1p
 Vper nper 0 {1e9/fus}
 Vguess nguess 0 {pgic}
 .ic v(xdut.pg)={pgic}
+* LTE tolerance tightened from 7: at steps of T/250 the default steps over pg's dip when
+* the clock falls, and reads its peak-to-peak 0.13 V high (doc/runs.md, long forms)
+.option trtol=1
 .control
 set noaskquit
 op

@@ -15,6 +15,9 @@ xdut clk out vdd v5 vhv vss ld_driver
 Cload out 0 1p
 Vper nper 0 {1e9/fus}
 .ic v(xdut.pg)={vhv}
+* LTE tolerance tightened from 7: at steps of T/250 the default steps over pg's dip when
+* the clock falls, and reads its peak-to-peak 0.13 V high (doc/runs.md, long forms)
+.option trtol=1
 .control
 set noaskquit
 op

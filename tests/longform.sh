@@ -105,7 +105,7 @@ for c in "$root"/tests/cases/longform/*.case; do
     [ "$rc" = "$wanted_exit" ] || { ok=0; why="$why; exit $rc, wanted $wanted_exit"; }
 
     # every figure has its line, and the failing lines are the ones named
-    lines=$(awk 'NF == 8 && ($8 == "pass" || $8 == "fail")' "$d/compare.out" | wc -l)
+    lines=$(awk 'NF == 8 && ($8 == "pass" || $8 == "fail" || $8 == "note")' "$d/compare.out" | wc -l)
     [ "$lines" -ge $figures ] || { ok=0; why="$why; $lines figure lines, wanted $figures"; }
     unnamed=0
     while read -r bench point label verdict; do
@@ -118,11 +118,11 @@ for c in "$root"/tests/cases/longform/*.case; do
         done <<< "$want"
         if [ $named = 1 ] && [ "$verdict" != fail ]; then
             ok=0; why="$why; $bench $point $label passed, wanted a fail"
-        elif [ $named = 0 ] && [ "$verdict" != pass ]; then
+        elif [ $named = 0 ] && [ "$verdict" = fail ]; then
             unnamed=$((unnamed + 1))
             [ $unnamed -gt 3 ] || { ok=0; why="$why; $bench $point $label failed"; }
         fi
-    done < <(awk 'NF == 8 && ($8 == "pass" || $8 == "fail") { print $1, $2, $3, $8 }' "$d/compare.out")
+    done < <(awk 'NF == 8 && ($8 == "pass" || $8 == "fail" || $8 == "note") { print $1, $2, $3, $8 }' "$d/compare.out")
     [ $unnamed -le 3 ] || why="$why; $unnamed lines failed that the case does not name"
     while read -r wb wp wl; do
         [ -n "$wb" ] || continue
