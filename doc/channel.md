@@ -42,7 +42,9 @@ voids the run if it does not.
 
 The phase of a code is the delay angle of OUT's fundamental against CK0's, from a DFT over
 cycle 1. Cycle 1 is the cycle whose drift the shooting holds under 5 mV, and in the settled
-state it stands for every later cycle. Between time points we take OUT and CK0 as straight
+state it stands for every later cycle. The plan takes the DFT over four cycles. Over each
+of cycles 1 to 4 code 0's latency read the same within 0.01 deg (doc/runs.md, the step
+study), and with one cycle a converged round runs 2.77 T where it ran 7.25 T. Between time points we take OUT and CK0 as straight
 lines, and the DFT integrates each piece exactly, so the reading does not depend on the
 step. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to (-180, 180].
 For example, at tt and 27 degC code 0's OUT lags CK0 by about 192 deg. 180 deg of that is
@@ -58,41 +60,44 @@ every step from T/50 to T/4000 (doc/runs.md, the step study).
 
 ## Figures on the schematic
 
-These come from run 21 of doc/runs.md, the whole `signoff run signoff/channel.toml` of this
-step, which holds each binding row on ld_channel's schematic at the 15 locked points
-(5 corners by -20, 27 and 85 degC) and every stretch row at 15 MHz. Each cell gives the
-worst figure and its point; phase and duty are over all 8 codes.
+These come from run 27 of doc/runs.md, the whole `signoff run signoff/channel.toml` inside
+`.ci/run` at commit 47a1d7b, which holds each binding row on ld_channel's schematic at the
+15 locked points (5 corners by -20, 27 and 85 degC) and every stretch row at 15 MHz. Each
+cell gives the worst figure and its point; phase and duty are over all 8 codes.
 
 | row | limit | 12 MHz, worst | 15 MHz (stretch), worst |
 |---|---|---|---|
-| swing | at least 9.5 V | 10.00 V (ss, 27 degC) | 10.01 V (tt, -20 degC) |
-| rise | at most 5 ns | 3.81 ns (sf, 85 degC) | 3.84 ns (sf, 85 degC) |
-| fall | at most 5 ns | 3.99 ns (ss, 85 degC) | 3.99 ns (ss, 85 degC) |
-| phase | within 4 deg | 0.22 deg (ss, 27 degC) | 0.34 deg (ss, 27 degC) |
-| duty | 46 to 54 % | 48.10 % (ss, -20 degC) | 47.57 % (ss, -20 degC) |
-| current | at most 250 uA | 123.1 uA (sf, 85 degC) | 153.6 uA (tt, -20 degC) |
-| stress | at most 5.25 V | 5.045 V (ss, 27 degC, NMOS) | 5.042 V (ff, -20 degC, NMOS) |
-| stress_powerup | at most 5.25 V | 5.044 V (tt, 85 degC, NMOS) | |
+| swing | at least 9.5 V | 10.03 V (sf, 85 degC) | 10.03 V (sf, 85 degC) |
+| rise | at most 5 ns | 3.86 ns (sf, 85 degC) | 3.98 ns (sf, 85 degC) |
+| fall | at most 5 ns | 4.01 ns (ss, 85 degC) | 4.01 ns (ss, 85 degC) |
+| phase | within 4 deg | 0.39 deg (ss, -20 degC) | 0.59 deg (ss, -20 degC) |
+| duty | 46 to 54 % | 48.32 % (ss, -20 degC) | 47.87 % (ss, -20 degC) |
+| current | at most 250 uA | 122.9 uA (sf, 85 degC) | 153.6 uA (sf, 85 degC) |
+| stress | at most 5.25 V | 5.108 V (fs, -20 degC, NMOS) | 5.108 V (fs, -20 degC, NMOS) |
+| stress_powerup | at most 5.25 V | 5.108 V (fs, -20 degC, NMOS) | |
 
-Every row is met at every point. The stress rows are set by clk5's overshoot on the
-NMOS's gate, as in ld_driver alone; the PMOS's peak |Vgs| is 4.37 V in burst and 4.36 V in
-powerup. The figures the specification does not limit, at 12 MHz: the PMOS's gate to drain
-peaks at 12.04 V, its positive Vgs at 2.30 V, and C1 holds up to 8.21 V while driving and
+Every row is met at every point. The stress rows are set by clk5's overshoot on the NMOS's
+gate, as in ld_driver alone, and read about 0.06 V higher than in run 21, since the
+stress benches now place steps on clk5's 0.1 ns spike (doc/runs.md, long forms). The
+PMOS's peak |Vgs| is 4.22 V in burst and in powerup. The figures the specification does
+not limit, at 12 MHz: the PMOS's gate to drain peaks at 12.05 V and its positive Vgs at
+2.27 V, both in drive's settled cycles, and C1 holds up to 8.21 V while driving and
 9.70 V in powerup (lissomdrive:study:device_ranges sets these beside the kit's ranges).
 
-Codes 4 to 7 take the inverter before the fine multiplexer, and their duty sits 0.07 to
-1.11 points nearer 50 % than codes 0 to 3, most at ss and -20 degC. A rise and fall skew
+Codes 4 to 7 take the inverter before the fine multiplexer, and their duty sits 0.19 to
+0.86 points nearer 50 % than codes 0 to 3, most at ss and -20 degC. A rise and fall skew
 ahead of the inverter would do this, since the inverse path turns it round; we expect it
-is the mux4's, but have not measured the mux4 alone. The phase error stays
-under 0.4 deg at every code and point, since each code's clock passes the same cells.
-Latency runs from 9.99 deg (ff, -20 degC) to 15.98 deg (ss, 85 degC), that is 2.3 to
-3.7 ns.
+is the mux4's, but have not measured the mux4 alone. The phase error stays under 0.4 deg
+at every code and point at 12 MHz, since each code's clock passes the same cells. Latency
+runs from 9.82 deg (ff, -20 degC) to 15.81 deg (ss, 85 degC), that is 2.3 to 3.7 ns.
 
 The 40 mismatch samples at tt (rows phase_mc and duty_mc, on the schematic) give phase
-errors of -0.30 to 0.36 deg and duties of 48.72 to 49.87 % over the 8 codes. Code 0's
-latency over the samples has a mean of 12.36 deg and a standard deviation of 0.083 deg
-(19 ps), which is the channel-to-channel skew that the datasheet will quote once the
-channel is extracted.
+errors of -0.11 to 0.23 deg and duties of 49.13 to 49.67 % over the 8 codes. Code 0's
+latency over the samples has a mean of 12.08 deg and a standard deviation of 0.051 deg
+(12 ps), which is the channel-to-channel skew that the datasheet will quote once the
+channel is extracted. Run 21 gave 12.36 deg and 0.083 deg with the deck of that step,
+whose steps of T/100 at ngspice's default tolerance read code 0's latency 0.24 deg late at
+tt and 27 degC (doc/runs.md, runs S12 and S14).
 
 ## Long forms
 

@@ -104,7 +104,10 @@ The unequal delays are the larger part of the duty skew (section 2, row 14).
 
 The stress rows are bound by the NMOS: clk5 rises 20-70 mV above V5 (by reasoning, the
 feedthrough of the buffer's last stage; not simulated apart); the PMOS peaks at 4.15 V
-(driver_powerup, sf, 27 degC). That leaves 0.18 V to the 5.25 V limit.
+(driver_powerup, sf, 27 degC). That leaves 0.18 V to the 5.25 V limit. Run E's stress
+benches stepped over a 0.1 ns spike of clk5 at the start of its fall. The benches of run 27
+of doc/runs.md place steps on it, and with the searched sizes read the driver's stress at
+5.083 V (fs, -20 degC), 0.17 V from the limit (doc/runs.md, long forms).
 
 Stress the specification does not list (architecture section 1; worst over all three
 benches and 15 points, run E):

@@ -61,36 +61,8 @@ ld_logic).
 | 24 | the same with steps of T/2000 | code 1 loaded as code 1 |
 | 25 | a deck of dlygate4sd3_1 alone driving one edfxtp_1, tt, 27 degC, input edges of 100 ps | delay 0.38 ns rising, 0.40 ns falling |
 
-Run 20 gives the extracted netlist's cost over the schematic's for the driver, 1.12. We
-take 1.2 for the whole channel, whose logic has more wired nodes, and 1.15 more for the
-corners, where codes 4 to 7 often take a second round.
-
-### The whole sign-off once the channel is extracted
-
-| part | runs | estimate (CPU) |
-|---|---|---|
-| drive, 15 points at 12 MHz and 15 at 15 MHz | 30 | 10 min |
-| phase, 15 + 15 points and 40 mismatch samples | 70 | 73 min |
-| burst, 15 + 15 points | 30 | 23 min |
-| powerup, 15 points | 15 | 11 min |
-| driver_drive, driver_burst, driver_powerup (run 13's spec check, 217 s on 8 cores) | 45 | 25 min |
-| five faults, each a rebuild and its row at 15 points (four on drive, one on burst) | 75 | 47 min |
-| drc, lvs, pex and lef of the cells, ld_logic and ld_channel included | | 5 min |
-| total | | 194 min |
-
-That is about 97 minutes on 2 cores. On 8 it is 29 minutes with run 9's loss to shared
-memory, or 35 minutes with run 21's, where each run took 1.45 times its time alone. It
-passes 45 minutes on 2 cores, and the phase bench is 38 % of it. We would shorten
-phase first, in two ways. Its figures can come from cycles 1 to 4 instead of 2 to 5, since
-the shooting's test already holds cycle 1 within 5 mV of cycle 2, and the code can be
-shifted in within 15 ns with EN rising at T/4, so that a converged round takes 5.75 T
-instead of 7.25 T, 21 % less. The driver's own rows (driver_*) would go once the channel's
-rows hold on the extracted channel, since the same limits then hold the whole channel,
-which saves another 25 minutes. Even so the run stays near 77 minutes on 2 cores, so the
-budget of architecture section 4 will need either more cores in CI or the faults run at
-each row's worst point only. We have not made either change yet. CI of this step on the
-schematic, run 22, already used 172 CPU minutes, so on 2 cores it would take about 86
-minutes, and the same cuts apply to it.
+Run 20 gives the extracted netlist's cost over the schematic's for the driver, 19.5 s over
+17.3 s, 1.127. The budget for the whole release is in the section on cheaper benches below.
 
 Run 21 is the whole `signoff run signoff/channel.toml` of this step, on ld_channel's
 schematic, with a test worker's ngspice runs beside it: 20 min 16 s on 8 cores, 141 CPU
@@ -104,6 +76,189 @@ time alone (phase 64.7 s on average at the 12 MHz points, against run 17's 45.2 
 | burst | 15 + 15 at 15 MHz | 28.7 min |
 | powerup | 15 | 13.6 min |
 | driver_drive, driver_burst, driver_powerup | 45 | 27.9 min |
+
+## Cheaper benches
+
+The review at 505c931 measured `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1` at 46 min 16 s, exit 0, with 88.5 CPU minutes, and the sign-off's spec
+check alone at 2444 s. That is our baseline. We then made each bench cheaper without
+dropping a row, point, code, sample or stretch row, and held each against its long form.
+
+### Cost of one run
+
+Runs B1 and B2 time one run of each bench at tt, 27 degC and 12 MHz (powerup has no
+frequency), one after another on one core with nothing else running:
+`taskset -c 7 signoff sim signoff/channel.toml BENCH --corner tt --at temp=27 --at
+fus=12e6 -j 1`, with `--schematic --samples 0` for the channel's benches. Each time is
+wall clock and includes signoff's own work for the run. B1 ran at b4a7604, whose benches
+are those of 505c931, and B2 at 47a1d7b.
+
+| bench | runs in CI | B1, before | B2, after | what changed |
+|---|---|---|---|---|
+| drive | 30 | 9.95 s | 4.76 s | pg held at its preset by a switch, moved by `alter` with no reset; the code shifted in within 15 ns; steps of T/50 at trtol 1 with KLU; figures over cycles 1 and 2 |
+| phase | 70 | 29.76 s | 19.34 s | as drive, and each code's clocks and bits moved by `alter`; figures over cycle 1 |
+| burst | 30 | 21.04 s | 15.77 s | 8 cycles before the stop and 2 after the restart; clocks as pulse trains; steps of T/20 at trtol 0.2 |
+| powerup | 15 | 19.53 s | 23.45 s | step limit 200 ns where it was 10 ns, and trtol 0.2, which places steps on clk5's spike |
+| driver_drive | 15 | 11.08 s | 2.77 s | steps of T/250 where they were T/4000, at trtol 1; the first round without a reset |
+| driver_burst | 15 | 25.53 s | 3.06 s | clocks as pulse trains, trtol 0.2; the same 12 cycles, stop and 8 cycles |
+| driver_powerup | 15 | 15.21 s | 2.74 s | clock as two 8-pulse trains, step limit 200 ns where it was 2 ns, trtol 0.2 |
+| phase_cross | 1 (`make check-phase`) | 11.15 s | 7.10 s | as phase |
+| driver_plain | 1 (`make check-shooting`) | 35.07 s | 5.65 s | steps of T/250 at trtol 1 |
+
+powerup got dearer. Its deck at 505c931 stepped over the 0.1 ns spike of clk5 at the start
+of its fall and read the stress row about 0.09 V low, and the tolerance that finds the
+spike costs more than the larger step saves. Summed over the runs that CI makes (the spec
+check's, and one more of phase and of driver_drive for the two check targets), these costs
+come to 2485 s of one core after and 4170 s before.
+
+The tests outside the sign-off got cheaper too. `tests/run.sh` and the tcltests run JOBS
+cases at a time, and `make unit` builds the device tables once for the tcltests,
+`make check-generated`'s search, `lissomdrive reference` and `lissomdrive compare`. Under
+`taskset -c 0,1` from a clean build, `make unit` with `make check-generated` took 192.4 s
+and 199.3 s at b4a7604, and 160.6 s and 161.0 s at c975332 (runs U1 to U4, two of each,
+taken in turn).
+
+### The step study
+
+The phase deck first read code 0's latency 0.2 deg apart from its long form at tt 27 degC,
+so we ran one point of the decks at other steps and tolerances. Runs S1 to S11 are our
+phase deck at commit f62b63b (the run.sp that signoff wrote for it, ngspice alone, code 0
+only for S5 to S10), and S12 to S14 are the deck at 505c931. At 12 MHz a degree is 231 ps.
+
+| run | deck | step | trtol | code 0's latency | codes 4 to 7's errors |
+|---|---|---|---|---|---|
+| S1 | ours | T/50 | 1 | 12.084 deg | 0.160, 0.152, 0.159, 0.155 deg |
+| S2 | ours | T/100 | 1 | 12.091 deg | 0.160, 0.151, 0.156, 0.157 deg |
+| S3 | ours | T/200 | 1 | 12.081 deg | 0.150, 0.137, 0.139, 0.140 deg |
+| S4 | ours | T/50 | 0.5 | 12.078 deg | 0.109, 0.109, 0.110, 0.119 deg |
+| S5 | ours | T/1000 | 1 | 12.067 deg | |
+| S6 | ours | T/4000 | 1 | 12.072 deg | |
+| S7 | ours | T/4000 | 7 | 12.071 deg | |
+| S8 | ours | T/1000 | 7 | 12.283 deg | |
+| S9 | ours | T/100 | 7 | 12.375 deg | |
+| S10 | ours | T/50 | 7 | 12.547 deg | |
+| S11 | ours | T/50 | 1, with KLU | 12.084 deg | 0.160, 0.152, 0.160, 0.155 deg |
+| S12 | 505c931 | T/100 | 7 | 12.313 deg | |
+| S13 | 505c931 | T/1000 | 7 | 12.273 deg | 0.181, 0.163, 0.168, 0.156 deg |
+| S14 | 505c931 | T/4000 | 7 | 12.065 deg | 0.133, 0.132, 0.134, 0.135 deg |
+
+At trtol 7 the latency moves with the step and reaches the settled answer only at T/4000
+(S7, S14). At trtol 1 it stays within 0.03 deg of that at every step (S1 to S6). In S5 the
+DFT of the exact straight pieces and the trapezoids of the products read 12.067 and
+12.066 deg, so the DFT is not the cause. Code 0's latency over cycles 1, 2, 3 and 4 of
+one S1 run read 12.084, 12.087, 12.079 and 12.078 deg, and over cycles 1 to 5 of the
+505c931 deck at T/100 it was the same to 0.003 deg, so one settled cycle stands for the
+others. The same S1 deck with the old timeline (SCLK at 10 ns, EN at 3T/4) read 12.080 deg.
+
+We also tried reading phase from cycle 0, the cycle right after the held preset, and
+stopping each converged round at 7T/4. That made a phase run 15.2 s instead of 21.9 s, but
+at ss -20 degC codes 1 and 3 read 0.063 and 0.050 deg against 0.005 and 0.009 deg from
+cycle 1, with pg's drift under 0.5 mV. The first cycle after the park is not yet the
+settled one, so we kept cycle 1.
+
+### Long forms
+
+doc/channel.md gives the long forms and the rule. Run L1 is `make longform JOBS=6` at
+47a1d7b on 8 cores, with nothing else running but its own runs: the 21 long runs at tt
+27 degC, ss -20 degC and ff 85 degC, then the 21 short ones, 448 s for the long and 38 s
+for the short. Every figure came within its tolerance: 198 figures held and 6 printed as
+notes (burst's gate-to-drain and C1 peaks). The largest share of a tolerance that each
+bench used:
+
+| bench | figure | point | long | short | difference | tolerance |
+|---|---|---|---|---|---|---|
+| drive | rise_ns | ff 85 degC | 3.075 ns | 3.140 ns | 0.066 ns | 0.193 ns |
+| phase | code 7's phase_err_deg | ss -20 degC | 0.301 deg | 0.389 deg | 0.089 deg | 0.15 deg |
+| burst | vgs_pos_peak_v | ff 85 degC | 2.122 V | 1.920 V | -0.202 V | 0.313 V |
+| powerup | vgs_peak_v | ff 85 degC | 5.089 V | 5.087 V | -0.002 V | 0.016 V |
+| driver_drive | out_rise_delay_ns | ss -20 degC | 3.024 ns | 3.014 ns | -0.010 ns | 0.05 ns |
+| driver_burst | vgs_peak_v | ff 85 degC | 5.068 V | 5.065 V | -0.003 V | 0.018 V |
+| driver_powerup | vgs_peak_v | ff 85 degC | 5.069 V | 5.065 V | -0.004 V | 0.018 V |
+
+Run L0 came first, at ca9e799: the long forms at T/1000 against the benches of 505c931 as
+short forms. It failed at 39 figures. 21 were powerup's, whose long runs stopped at
+36.079 us. The other 18 show that the 505c931 benches themselves missed the rule at
+ss -20 degC, for example drive's duty at 48.04 % against 48.35 % and phase's codes 4 to 7
+by 0.18 to 0.32 deg, and missed the stress at ff 85 degC by 0.034 V.
+
+The burst and powerup decks were held against finer references too, at 1ffd886, with
+ngspice on the run.sp that signoff writes. The references are the new burst deck at fixed
+steps of T/10000, the powerup deck of 505c931 at trtol 0.05, the new driver_burst deck at
+fixed steps of 2.5 ps and the driver_powerup deck of 505c931 at trtol 0.05. Each row is one
+run of a reference, R1 to R13, beside the long form at T/1000 (L0's, and for R4 the same
+deck at 15 MHz) and the new deck.
+
+| run | bench | point | long form at T/1000 | finer reference | new deck |
+|---|---|---|---|---|---|
+| R1 | burst | tt 27 degC | 5.0148 V | 5.0979 V | 5.0967 V |
+| R2 | burst | ss -20 degC | 5.0377 V | 5.1007 V | 5.1001 V |
+| R3 | burst | ff 85 degC | 5.0424 V | 5.0889 V | 5.0862 V |
+| R4 | burst at 15 MHz | tt 27 degC | 5.0238 V | 5.0980 V | 5.0967 V |
+| R5 | powerup | tt 27 degC | 5.0145 V | 5.0982 V | 5.0967 V |
+| R6 | powerup | ss -20 degC | 5.0352 V | 5.1015 V | 5.1003 V |
+| R7 | powerup | ff 85 degC | 5.0399 V | 5.0891 V | 5.0868 V |
+| R8 | driver_burst | tt 27 degC | 5.0654 V | 5.0782 V | 5.0746 V |
+| R9 | driver_burst | ss -20 degC | 5.0732 V | 5.0820 V | 5.0786 V |
+| R10 | driver_burst | ff 85 degC | 5.0633 V | 5.0694 V | 5.0651 V |
+| R11 | driver_powerup | tt 27 degC | 5.0552 V | 5.0777 V | 5.0746 V |
+| R12 | driver_powerup | ss -20 degC | 5.0341 V | 5.0810 V | 5.0782 V |
+| R13 | driver_powerup | ff 85 degC | 5.0480 V | 5.0686 V | 5.0649 V |
+
+The stress rows at 505c931 therefore read up to 0.09 V low on the channel and 0.02 V low on
+the driver. Every row is still met, with about 0.15 V of margin on the channel where we
+had quoted 0.2 V.
+
+### CI on two cores
+
+| # | run | commit | cores | time |
+|---|---|---|---|---|
+| 27 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, nothing else running: tests, the device tables, check-generated, the build, check-shooting, check-phase, the whole `signoff run`, reference and compare | 47a1d7b | 2 | 24 min 17 s |
+| I1 | `.ci/run` on a clean clone with tcllib removed (`apt-get remove tcllib`) and `make` stubbed out, an empty HOME | 47a1d7b | 8 | 3.4 s |
+
+Run 27 exited 0 with 47.1 CPU minutes, against 46 min 16 s and 88.5 CPU minutes for the
+baseline. Its spec check took 1239 s, against 2444 s. The one-core costs of B2 over the
+spec check's 190 runs sum to 2450 s, so on two cores each run took 1.01 times its cost at
+tt and 27 degC. The rest of CI, the tests, the tables, the search and the checks, took
+about 3.6 minutes.
+
+In run I1 the probe found no json package, `.ci/run` installed tcllib 2.0+dfsg-4 with
+apt-get, probed again, ran the stubbed `make test` and exited 0; afterwards every package
+it probes loaded in tclsh. tests/ci_run.sh covers the other probes on stand-ins in
+`make unit`.
+
+### Budget for the whole release
+
+The release adds to run 27 the extracted channel, the five faults of the specification and
+two entries of our own, and the park, chain and array_enable benches of the next issue.
+We take each bench's cost from B2 and extraction's factor from run 20, 19.5 s over 17.3 s,
+1.127. Run 27 gives the factor for two cores, 1.01 times the one-core cost. Benches not
+built yet are estimated from runs of the same kind, as the table says.
+
+| part | runs | one core |
+|---|---|---|
+| run 27 as it stands, on two cores | | 24.3 min on two cores |
+| extraction of the channel: 0.127 of drive, phase, burst, powerup and phase_cross in run 27 (2348 s) | 147 | 298 s |
+| four faults on drive, each at 15 points; a faulted run shoots in 3 or 4 rounds where a healthy one takes 2 (F6, F7), taken as 1.5 times 4.76 s, extracted | 60 | 483 s |
+| one fault on burst at 15 points, 15.77 s extracted | 15 | 267 s |
+| mux2_swapped on drive's latency row at 15 points, extracted | 15 | 80 s |
+| park at 15 points: a few cycles, the stop and 2 tau_max, about 15 cycles against burst's 21, taken as 12 s, extracted | 15 | 203 s |
+| no_park on the park bench at 15 points | 15 | 203 s |
+| chain at 15 points: two ld_logic, a search of 6 skews, each a 2.4-period run of 2.8 s (run A2), and 3 s to load, extracted | 15 | 335 s |
+| array_enable at 15 points: eight ld_logic, 4 EN positions, each a 3.6-period run of 18.5 s (run A3), extracted | 15 | 1251 s |
+| seven rebuilds, one for each fault entry: netlists and layouts from source take 2.3 s and the four cells' drc, lvs and pex 14 s, taken as 30 s with ld_logic drawn | | 210 s |
+| drc, lvs, pex and lef of ld_logic and ld_channel | | 30 s |
+| additions, on two cores at 1.01 | | 3360 s, 28.3 min |
+| total on two cores | | 52.6 min |
+
+Runs A2 and A3 are ngspice alone on one core at tt and 27 degC, on ld_logic's schematic
+from run 27's netlist, with KLU: 20 runs of two chained ld_logic for 200 ns took 55.6 s,
+and 5 runs of eight ld_logic for 300 ns took 92.7 s.
+
+The budget holds with 2.4 minutes to spare, and array_enable is its largest unknown. If
+that bench needs more EN positions than four, it should take them in one transient rather
+than one run each. The earlier estimate of 194 CPU minutes summed run times taken while
+eight runs shared the machine (run 21), about twice what `/usr/bin/time` gave for CI at
+505c931, and this budget replaces it.
 
 ## The sizing tool
 
@@ -173,6 +328,22 @@ and duties are given over the 8 codes.
 | X9 | drive | fast and hot at the low logic supply | ff, 1.62 V, 85 degC, high | swing 10.01 V, rise 3.04 ns, fall 3.67 ns, duty 49.45 %, 122.9 uA | met |
 | X10 | phase | fast and hot at the low logic supply | as X9 | errors -0.07 to 0.03 deg, duty 49.20 to 49.77 %, latency 12.53 deg | met |
 
+We ran them again with the cheaper benches: X11 to X14 at f62b63b (drive and phase, before
+KLU), and X15 to X30 at 1ffd886 (burst, powerup, driver_burst and driver_powerup at the
+four crossings of signoff/crossings.toml, on ld_channel's schematic and the extracted
+ld_driver).
+
+| run | bench | crossing | figures | rows |
+|---|---|---|---|---|
+| X11 | drive | slow and cold | swing 10.04 V, rise 3.43 ns, fall 3.28 ns, duty 48.32 %, 122.8 uA | met |
+| X12 | drive | fast and hot at the low logic supply | swing 10.03 V, rise 3.09 ns, fall 3.70 ns, duty 49.39 %, 122.9 uA | met |
+| X13 | phase | slow and cold | errors 0.00 to 0.39 deg, duty 48.32 to 49.18 %, latency 14.61 deg | met |
+| X14 | phase | fast and hot at the low logic supply | errors -0.01 to 0.13 deg, duty 49.38 to 49.77 %, latency 12.37 deg | met |
+| X15 to X18 | burst | each of the four | stress 5.086 to 5.100 V, PMOS 4.04 to 4.24 V | met |
+| X19 to X22 | powerup | each of the four | stress 5.087 to 5.100 V, ramps 0.42 to 0.54 V | met |
+| X23 to X26 | driver_burst | each of the four | stress 5.067 to 5.079 V | met |
+| X27 to X30 | driver_powerup | each of the four | stress 5.067 to 5.078 V | met |
+
 None broke a bench or missed a row. An earlier phase run of the locked sf point at -20 degC
 did break: the logic then had no delay gates, and with steps of 333 ps xreg1 took b0's new
 value on the same SCLK edge, so code 1 was loaded as code 3 and its shooting ran away. We
@@ -194,7 +365,13 @@ VHV to V5, or C1's W and L to 5) outside the project, and ran each bench once on
 | F4 | C1 cut to a quarter (5 x 5 um) | drive | swing 7.94 V, rise and fall 41.67 ns, duty 45.45 %, 97.0 uA |
 | F5 | C1 cut to a quarter | phase | duty 45.45 to 46.42 %, phase errors -0.52 to 0.01 deg |
 
-Every figure is finite, and each fault fails its rows. F1 first ran with the plan's 4
+| F6 | R1 on V5 | drive, at f62b63b | swing 2.43 V, rise and fall 41.67 ns, duty 100 %, 2067 uA, shooting converged in its fourth round |
+| F7 | C1 cut to a quarter | drive, at f62b63b | swing 7.90 V, rise and fall 41.67 ns, duty 45.77 %, 96.4 uA, third round |
+| F8 | R1 on V5 | phase, at f62b63b | duty 100 % for every code, phase errors -0.01 to 0.32 deg, code 0 in its fourth round |
+| F9 | C1 cut to a quarter | phase, at f62b63b | duty 45.75 to 46.39 %, phase errors -0.01 to 0.20 deg |
+
+Every figure is finite, and each fault fails its rows. F6 to F9 repeat F1 to F5 with the
+cheaper benches, whose shooting holds pg at the preset and moves it by the secant. F1 first ran with the plan's 4
 rounds and was void (6.6 mV of drift after the fourth), so drive and phase now allow 6.
 F3 and F5 ran the phase bench at steps of T/250 and F4 and F5 with 4 rounds, before those
 two changes.
