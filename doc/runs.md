@@ -95,12 +95,12 @@ are those of 505c931, and B2 at 47a1d7b.
 
 | bench | runs in CI | B1, before | B2, after | what changed |
 |---|---|---|---|---|
-| drive | 30 | 9.95 s | 4.76 s | pg held at its preset by a switch, moved by `alter` with no reset; the code shifted in within 15 ns; steps of T/50 at trtol 1 with KLU; figures over cycles 1 and 2 |
-| phase | 70 | 29.76 s | 19.34 s | as drive, and each code's clocks and bits moved by `alter`; figures over cycle 1 |
-| burst | 30 | 21.04 s | 15.77 s | 8 cycles before the stop and 2 after the restart; clocks as pulse trains; steps of T/20 at trtol 0.2 |
+| drive | 30 | 9.95 s | 4.76 s | pg held at its preset by a switch and moved by `alter` with no reset, the code shifted in within 15 ns, steps of T/50 at trtol 1 with KLU, figures over cycles 1 and 2 |
+| phase | 70 | 29.76 s | 19.34 s | as drive, each code's clocks and bits moved by `alter`, figures over cycle 1 |
+| burst | 30 | 21.04 s | 15.77 s | 8 cycles before the stop and 2 after the restart, clocks as pulse trains, steps of T/20 at trtol 0.2 |
 | powerup | 15 | 19.53 s | 23.45 s | step limit 200 ns where it was 10 ns, and trtol 0.2, which places steps on clk5's spike |
-| driver_drive | 15 | 11.08 s | 2.77 s | steps of T/250 where they were T/4000, at trtol 1; the first round without a reset |
-| driver_burst | 15 | 25.53 s | 3.06 s | clocks as pulse trains, trtol 0.2; the same 12 cycles, stop and 8 cycles |
+| driver_drive | 15 | 11.08 s | 2.77 s | steps of T/250 where they were T/4000, at trtol 1, and the first round without a reset |
+| driver_burst | 15 | 25.53 s | 3.06 s | clocks as pulse trains and trtol 0.2, with the same 12 cycles, stop and 8 cycles |
 | driver_powerup | 15 | 15.21 s | 2.74 s | clock as two 8-pulse trains, step limit 200 ns where it was 2 ns, trtol 0.2 |
 | phase_cross | 1 (`make check-phase`) | 11.15 s | 7.10 s | as phase |
 | driver_plain | 1 (`make check-shooting`) | 35.07 s | 5.65 s | steps of T/250 at trtol 1 |
@@ -123,7 +123,8 @@ taken in turn).
 The phase deck first read code 0's latency 0.2 deg apart from its long form at tt 27 degC,
 so we ran one point of the decks at other steps and tolerances. Runs S1 to S11 are our
 phase deck at commit f62b63b (the run.sp that signoff wrote for it, ngspice alone, code 0
-only for S5 to S10), and S12 to S14 are the deck at 505c931. At 12 MHz a degree is 231 ps.
+only for S5 to S10), and S12 to S14 are the deck at 505c931 through `signoff sim`, S12 in
+run B1, S13 in run L0 and S14 at T/4000. At 12 MHz a degree is 231 ps.
 
 | run | deck | step | trtol | code 0's latency | codes 4 to 7's errors |
 |---|---|---|---|---|---|
@@ -151,19 +152,20 @@ one S1 run read 12.084, 12.087, 12.079 and 12.078 deg, and over cycles 1 to 5 of
 others. The same S1 deck with the old timeline (SCLK at 10 ns, EN at 3T/4) read 12.080 deg.
 
 We also tried reading phase from cycle 0, the cycle right after the held preset, and
-stopping each converged round at 7T/4. That made a phase run 15.2 s instead of 21.9 s, but
-at ss -20 degC codes 1 and 3 read 0.063 and 0.050 deg against 0.005 and 0.009 deg from
-cycle 1, with pg's drift under 0.5 mV. The first cycle after the park is not yet the
+stopping each converged round at 7T/4, through `signoff sim` on a shared machine. At tt and
+27 degC that phase run took 15.2 s (run S15) against 21.9 s for S1's deck (S16). At ss
+-20 degC codes 1 and 3 then read 0.063 and 0.050 deg (S17) against 0.005 and 0.009 deg
+from cycle 1 (S18), with pg's drift under 0.5 mV. The first cycle after the park is not yet the
 settled one, so we kept cycle 1.
 
 ### Long forms
 
 doc/channel.md gives the long forms and the rule. Run L1 is `make longform JOBS=6` at
-47a1d7b on 8 cores, with nothing else running but its own runs: the 21 long runs at tt
-27 degC, ss -20 degC and ff 85 degC, then the 21 short ones, 448 s for the long and 38 s
-for the short. Every figure came within its tolerance: 198 figures held and 6 printed as
-notes (burst's gate-to-drain and C1 peaks). The largest share of a tolerance that each
-bench used:
+47a1d7b on 8 cores with nothing else running. It ran the 21 long runs at tt 27 degC,
+ss -20 degC and ff 85 degC in 448 s, then the 21 short ones in 38 s. Every figure came
+within its tolerance. 198 figures were held, and 6 were printed as notes (burst's
+gate-to-drain and C1 peaks). The table gives the largest share of a tolerance that each
+bench used.
 
 | bench | figure | point | long | short | difference | tolerance |
 |---|---|---|---|---|---|---|
@@ -175,8 +177,8 @@ bench used:
 | driver_burst | vgs_peak_v | ff 85 degC | 5.068 V | 5.065 V | -0.003 V | 0.018 V |
 | driver_powerup | vgs_peak_v | ff 85 degC | 5.069 V | 5.065 V | -0.004 V | 0.018 V |
 
-Run L0 came first, at ca9e799: the long forms at T/1000 against the benches of 505c931 as
-short forms. It failed at 39 figures. 21 were powerup's, whose long runs stopped at
+Run L0 came first, at ca9e799. It held the benches of 505c931 against long forms at
+T/1000. It failed at 39 figures. 21 were powerup's, whose long runs stopped at
 36.079 us. The other 18 show that the 505c931 benches themselves missed the rule at
 ss -20 degC, for example drive's duty at 48.04 % against 48.35 % and phase's codes 4 to 7
 by 0.18 to 0.32 deg, and missed the stress at ff 85 degC by 0.034 V.
@@ -212,7 +214,7 @@ had quoted 0.2 V.
 
 | # | run | commit | cores | time |
 |---|---|---|---|---|
-| 27 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, nothing else running: tests, the device tables, check-generated, the build, check-shooting, check-phase, the whole `signoff run`, reference and compare | 47a1d7b | 2 | 24 min 17 s |
+| 27 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, nothing else running, with the tests, the device tables, check-generated, the build, check-shooting, check-phase, the whole `signoff run`, reference and compare | 47a1d7b | 2 | 24 min 17 s |
 | I1 | `.ci/run` on a clean clone with tcllib removed (`apt-get remove tcllib`) and `make` stubbed out, an empty HOME | 47a1d7b | 8 | 3.4 s |
 
 Run 27 exited 0 with 47.1 CPU minutes, against 46 min 16 s and 88.5 CPU minutes for the
@@ -222,7 +224,7 @@ tt and 27 degC. The rest of CI, the tests, the tables, the search and the checks
 about 3.6 minutes.
 
 In run I1 the probe found no json package, `.ci/run` installed tcllib 2.0+dfsg-4 with
-apt-get, probed again, ran the stubbed `make test` and exited 0; afterwards every package
+apt-get, probed again, ran the stubbed `make test` and exited 0. Afterwards every package
 it probes loaded in tclsh. tests/ci_run.sh covers the other probes on stand-ins in
 `make unit`.
 
@@ -237,22 +239,22 @@ built yet are estimated from runs of the same kind, as the table says.
 | part | runs | one core |
 |---|---|---|
 | run 27 as it stands, on two cores | | 24.3 min on two cores |
-| extraction of the channel: 0.127 of drive, phase, burst, powerup and phase_cross in run 27 (2348 s) | 147 | 298 s |
-| four faults on drive, each at 15 points; a faulted run shoots in 3 or 4 rounds where a healthy one takes 2 (F6, F7), taken as 1.5 times 4.76 s, extracted | 60 | 483 s |
+| extraction of the channel, 0.127 of drive, phase, burst, powerup and phase_cross in run 27 (2348 s) | 147 | 298 s |
+| four faults on drive, each at 15 points, a faulted run taken as 1.5 times 4.76 s since it shoots in 3 or 4 rounds where a healthy one takes 2 (F6, F7), extracted | 60 | 483 s |
 | one fault on burst at 15 points, 15.77 s extracted | 15 | 267 s |
 | mux2_swapped on drive's latency row at 15 points, extracted | 15 | 80 s |
-| park at 15 points: a few cycles, the stop and 2 tau_max, about 15 cycles against burst's 21, taken as 12 s, extracted | 15 | 203 s |
+| park at 15 points, a few cycles, the stop and 2 tau_max, about 15 cycles against burst's 21, taken as 12 s, extracted | 15 | 203 s |
 | no_park on the park bench at 15 points | 15 | 203 s |
-| chain at 15 points: two ld_logic, a search of 6 skews, each a 2.4-period run of 2.8 s (run A2), and 3 s to load, extracted | 15 | 335 s |
-| array_enable at 15 points: eight ld_logic, 4 EN positions, each a 3.6-period run of 18.5 s (run A3), extracted | 15 | 1251 s |
-| seven rebuilds, one for each fault entry: netlists and layouts from source take 2.3 s and the four cells' drc, lvs and pex 14 s, taken as 30 s with ld_logic drawn | | 210 s |
+| chain at 15 points, two ld_logic and a search of 6 skews, each a 2.4-period run of 2.8 s (run A2), and 3 s to load, extracted | 15 | 335 s |
+| array_enable at 15 points, eight ld_logic and 4 EN positions, each a 3.6-period run of 18.5 s (run A3), extracted | 15 | 1251 s |
+| seven rebuilds, one for each fault entry, taken as 30 s with ld_logic drawn, where netlists and layouts from source take 2.3 s and the four cells' drc, lvs and pex 14 s | | 210 s |
 | drc, lvs, pex and lef of ld_logic and ld_channel | | 30 s |
 | additions, on two cores at 1.01 | | 3360 s, 28.3 min |
 | total on two cores | | 52.6 min |
 
 Runs A2 and A3 are ngspice alone on one core at tt and 27 degC, on ld_logic's schematic
-from run 27's netlist, with KLU: 20 runs of two chained ld_logic for 200 ns took 55.6 s,
-and 5 runs of eight ld_logic for 300 ns took 92.7 s.
+from run 27's netlist, with KLU. In A2, 20 runs of two chained ld_logic for 200 ns took
+55.6 s, and in A3, 5 runs of eight ld_logic for 300 ns took 92.7 s.
 
 The budget holds with 2.4 minutes to spare, and array_enable is its largest unknown. If
 that bench needs more EN positions than four, it should take them in one transient rather
