@@ -40,7 +40,9 @@ touches neither the chip nor sign-off's verdict.
        Each bench's cost per run on one core, CI's time on 2 cores and the budget for the
        whole release are in doc/runs.md, and ``.ci/run`` prints CI's time. CI took
        24 min 17 s on 2 cores (run 27, 46 min 16 s before), and the budget for the whole
-       release comes to 52.6 minutes on 2 cores.
+       release comes to 52.6 minutes on 2 cores. With the larger steps, duty is read from
+       crossings of VHV/2 interpolated between time points, so channel_duty_reading now
+       passes within 0.02 points and tests/misses.md lists it as mended.
      - covered on the schematic, open for the extracted channel (channel:spec:phase,
        channel:spec:phase_mc)
    * - DR-2

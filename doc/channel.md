@@ -10,9 +10,10 @@ hold ld_channel's schematic netlist for now (signoff's ROW/schematic items).
 
 Every bench feeds VDD from {vdd}, V5 from {v5} and VHV from {vhv}, loads OUT with 1 pF and
 drives the four coarse phases with 100 ps edges. A bench first shifts its code in on SDI
-with three SCLK pulses of 5 ns period while EN is low, so the register is loaded 15 ns
-into the run. In drive, phase and phase_cross the clocks of code k are shifted k T / 8
-earlier, so that the chosen clock always rises at T/2. EN rises at T/4, the retime flop
+with three SCLK pulses while EN is low. drive, phase and phase_cross pulse SCLK at a 5 ns
+period, so the register is loaded 15 ns into the run, and burst and powerup at 10 ns. In
+drive, phase and phase_cross the clocks of code k are shifted k T / 8 earlier, so that the
+chosen clock always rises at T/2. EN rises at T/4, the retime flop
 takes it at T/2, and CLK first falls at T. Cycle n runs from 3T/4 + n T, with CLK high at
 its start. Every code therefore parks for the same time before its first cycle, and the
 settled pg of one code is a good first preset for the next.
@@ -44,9 +45,9 @@ The phase of a code is the delay angle of OUT's fundamental against CK0's, from 
 cycle 1. Cycle 1 is the cycle whose drift the shooting holds under 5 mV, and in the settled
 state it stands for every later cycle. The plan takes the DFT over four cycles. Over each
 of cycles 1 to 4 code 0's latency read the same within 0.01 deg (doc/runs.md, the step
-study), and with one cycle a converged round runs 2.77 T where it ran 7.25 T. Between time points we take OUT and CK0 as straight
-lines, and the DFT integrates each piece exactly, so the reading does not depend on the
-step. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to (-180, 180].
+study), and with one cycle a converged round runs 2.77 T where it ran 7.25 T. Between
+time points we take OUT and CK0 as straight lines, and the DFT integrates each piece
+exactly, so the reading does not depend on the step. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to (-180, 180].
 For example, at tt and 27 degC code 0's OUT lags CK0 by about 192 deg. 180 deg of that is
 the driver's inversion (CLK high means OUT low), and about 12 deg, 2.8 ns, is the
 channel's latency. Duty is the time above VHV/2, with each crossing interpolated on the

@@ -7,6 +7,12 @@ named in the table is run by tests/run.sh and reported as a miss; it does not fa
 |---|---|---|
 | channel_phase_wrap | code 2, 179.5 deg late, reads 179.30 deg and its duty 49.89 %, against 179.5 +- 0.05 deg and 50 %. Its stand-in's edges come 117 ps before the next clock edge, and the stand-in's ideal lines and switches are simulated at ngspice's default LTE tolerance (tests/run.sh), which at the bench's steps of T/50 misplaces them by about 46 ps. The same deck with steps of T/250 reads 179.47 deg. Code 5's wrap to -179.5 deg reads within 0.001 deg | the error is the stand-in's simulation, not the measure: the sign, the wrap and the other codes read right. A stand-in with breakpoints at every delayed edge would mend it |
 
+Cases mended since they were listed here:
+
+| case | what changed |
+|---|---|
+| channel_duty_reading | drive, phase and driver_drive took duty through a comparator ramp 1 V wide, which read this case at 54.24 % against 54.10 %. They now sum the time above VHV / 2 between crossings interpolated on the straight pieces between time points, and read it at 54.100 %, within the case's 0.02 points. The channel cases' duty tolerances went from 0.3 to 0.02 points with it |
+
 Weaknesses found by reasoning, with no failing case written yet:
 
 | weakness | what could go wrong | what would mend it |
