@@ -35,7 +35,12 @@ extrapolates, q* = q2 + (q2 - q1) r / (1 - r) with r = (q2 - q1) / (q1 - q0). La
 move p by (q* - q1) / g, where g is the secant of q1 over p of the last two rounds. The
 preset and the code are moved with `alter`, so no round re-reads the deck. We allow 6
 rounds where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At tt and
-27 degC, code 0 converges in two rounds and each other code in one.
+27 degC, code 0 converges in two rounds and each other code in one. The first preset is
+still VHV + 0.85 V5 / 2, not the tool's predicted settled pg. signoff gives a deck its
+temperature but not its process corner, and the settled pg spreads by 0.12 V over the
+corners (11.85 V at ss and -20 degC, 11.97 V at ff and 85 degC), where a preset must lie
+within about 25 mV of it for the first round to converge. So code 0 would still take two
+rounds at most points.
 
 A deck whose channel has no node xdut.xdrv.pg would leave the switch on a node of its own,
 so each deck checks after its first operating point that the preset drives a current, and

@@ -150,6 +150,8 @@ DFT of the exact straight pieces and the trapezoids of the products read 12.067 
 one S1 run read 12.084, 12.087, 12.079 and 12.078 deg, and over cycles 1 to 5 of the
 505c931 deck at T/100 it was the same to 0.003 deg, so one settled cycle stands for the
 others. The same S1 deck with the old timeline (SCLK at 10 ns, EN at 3T/4) read 12.080 deg.
+With KLU (S11) the figures moved by 0.004 deg at most, and ngspice alone on one core took
+17.4 s where S1 took 20.4 s.
 
 We also tried reading phase from cycle 0, the cycle right after the held preset, and
 stopping each converged round at 7T/4, through `signoff sim` on a shared machine. At tt and
