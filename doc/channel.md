@@ -37,8 +37,8 @@ preset and the code are moved with `alter`, so no round re-reads the deck. We al
 rounds where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At tt and
 27 degC, code 0 converges in two rounds and each other code in one. The first preset is
 still VHV + 0.85 V5 / 2, not the tool's predicted settled pg. signoff gives a deck its
-temperature but not its process corner, and the settled pg spreads by 0.12 V over the
-corners (11.85 V at ss and -20 degC, 11.97 V at ff and 85 degC), where a preset must lie
+temperature but not its process corner, and the settled pg spreads by 0.13 V over the
+corners (11.85 V at ss and -20 degC, 11.98 V at ff and 85 degC), where a preset must lie
 within about 25 mV of it for the first round to converge. So code 0 would still take two
 rounds at most points.
 
