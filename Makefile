@@ -115,7 +115,7 @@ area:
 clean:
 	rm -rf build
 
-# Each changed bench against its long form (signoff/longform.toml, steps of T/1000) at tt
+# Each changed bench against its long form (signoff/longform.toml, doc/channel.md) at tt
 # 27 degC, ss -20 degC and ff 85 degC (architecture section 4). Outside CI. A long run is
 # kept while its deck, the configuration and the design's sources are the same.
 .PHONY: longform

@@ -4,7 +4,7 @@ drive: ld_channel at code 0 settled at {fus}, four coarse phases, OUT into 1 pF
 * Cycle n spans 3T/4 + n T .. 7T/4 + n T, with CLK high at its start, as in driver_drive.
 * Settled state by shooting on pg (architecture section 4, with the second review's fix of
 * case 1). A switch holds pg at the preset p until the first cycle starts at 3T/4 and then
-* opens, so q0 = p; pg reaches q1 and q2 one and two cycles on. The round stops when
+* opens, so q0 = p; pg reaches q1 and q2 one and two cycles on. The round has converged when
 * |q2 - q1| < 5 mV. Else the settled level q* = q2 + (q2 - q1) r / (1 - r), with
 * r = (q2 - q1) / (q1 - q0), is the next preset after the first round, and after later
 * rounds the next preset is p + (q* - q1) / g, with g the secant of q1 over p of the last

@@ -35,28 +35,29 @@ extrapolates, q* = q2 + (q2 - q1) r / (1 - r) with r = (q2 - q1) / (q1 - q0). La
 move p by (q* - q1) / g, where g is the secant of q1 over p of the last two rounds. The
 preset and the code are moved with `alter`, so no round re-reads the deck. We allow 6
 rounds where the plan has 4, since R1 on V5 needed five (doc/runs.md, run F1). At tt and
-27 degC, code 0 converges in two rounds and each other code in one. The first preset is
-still VHV + 0.85 V5 / 2, not the tool's predicted settled pg. signoff gives a deck its
-temperature but not its process corner, and the settled pg spreads by 0.13 V over the
-corners (11.85 V at ss and -20 degC, 11.98 V at ff and 85 degC), where a preset must lie
-within about 25 mV of it for the first round to converge. So code 0 would still take two
-rounds at most points.
+27 degC, code 0 converges in two rounds and each other code in one (run 27). The first
+preset is still VHV + 0.85 V5 / 2, not the tool's predicted settled pg. signoff gives a
+deck its temperature but not its process corner, and the settled pg spreads by 0.13 V over
+the corners (11.85 V at ss and -20 degC, 11.98 V at ff and 85 degC, drive's short forms in
+doc/runs.md's run L1), where a preset must lie within about 25 mV of it for the first
+round to converge. So code 0 would still take two rounds at most points.
 
 A deck whose channel has no node xdut.xdrv.pg would leave the switch on a node of its own,
 so each deck checks after its first operating point that the preset drives a current, and
 voids the run if it does not.
 
 The phase of a code is the delay angle of OUT's fundamental against CK0's, from a DFT over
-cycle 1. Cycle 1 is the cycle whose drift the shooting holds under 5 mV, and in the settled
-state it stands for every later cycle. The plan takes the DFT over four cycles. Over each
-of cycles 1 to 4 code 0's latency read the same within 0.01 deg (doc/runs.md, the step
-study), and with one cycle a converged round runs 2.77 T where it ran 7.25 T. Between
-time points we take OUT and CK0 as straight lines, and the DFT integrates each piece
-exactly, so the reading does not depend on the step. Code k's error is its phase minus code 0's minus k x 45 deg, wrapped to (-180, 180].
-For example, at tt and 27 degC code 0's OUT lags CK0 by about 192 deg. 180 deg of that is
-the driver's inversion (CLK high means OUT low), and about 12 deg, 2.8 ns, is the
-channel's latency. Duty is the time above VHV/2, with each crossing interpolated on the
-same straight pieces. Both stay finite under any fault (DR-2).
+cycle 1. Cycle 1 is the cycle whose drift the shooting holds under 5 mV, and in the
+settled state it stands for every later cycle. The plan takes the DFT over four cycles.
+Over each of cycles 1 to 4 code 0's latency read the same within 0.01 deg (doc/runs.md,
+the step study), and with one cycle a converged round runs 2.77 T where it ran 7.25 T.
+Between time points we take OUT and CK0 as straight lines, and the DFT integrates each
+piece exactly, so the reading does not depend on the step. Code k's error is its phase
+minus code 0's minus k x 45 deg, wrapped to (-180, 180]. For example, at tt and 27 degC in
+run 27 code 0's OUT lags CK0 by about 192 deg. 180 deg of that is the driver's inversion
+(CLK high means OUT low), and about 12 deg, 2.8 ns, is the channel's latency. Duty is the
+time above VHV/2, with each crossing interpolated on the same straight pieces. Both stay
+finite under any fault (DR-2).
 
 The benches take steps of up to T/50 with ngspice's LTE tolerance trtol at 1 where its
 default is 7. The tolerance matters more than the step. At tt and 27 degC, our phase deck
@@ -107,12 +108,13 @@ tt and 27 degC (doc/runs.md, runs S12 and S14).
 
 ## Long forms
 
-We make the benches cheaper with shorter stretches, larger steps and fewer shooting rounds,
-and each changed bench must still give the same figures (architecture section 4). A bench's
-long form is its deck on main at b4a7604 with a step of T/1000 or finer, and where the
-figure needs it a tighter LTE tolerance, nothing else changed. The long forms are in benches/longform/, named by signoff/longform.toml, which
-includes the locked limits. `make longform` runs the long and the short forms of seven
-benches at tt 27 degC, ss -20 degC and ff 85 degC, JOBS at a time, and compares them with
+We make the benches cheaper with shorter stretches, larger steps and fewer shooting
+rounds, and each changed bench must still give the same figures (architecture section 4).
+A bench's long form is its deck on main at b4a7604 with a step of T/1000 or finer, and
+where the figure needs it a tighter LTE tolerance, nothing else changed. The long forms
+are in benches/longform/, named by signoff/longform.toml, which includes the locked
+limits. `make longform` runs the long and the short forms of seven benches at tt 27 degC,
+ss -20 degC and ff 85 degC, JOBS at a time, and compares them with
 scripts/compare_longform.py.
 
 | bench | step on main | long form |
@@ -129,12 +131,13 @@ T/1000 alone is not fine enough for three of them. At ngspice's default trtol of
 phase's deck reads code 0's latency 0.2 deg late at T/1000 against T/4000, where trtol 7
 and 1 agree within 0.001 deg (doc/runs.md, the step study). clk5 kicks about 0.1 V above
 V5 for about 0.1 ns at the start of its fall, most on the first edge from rest, and steps
-of T/1000 step over it, so the stress benches at T/1000 read the stress 0.04 to 0.08 V
-low. At trtol 0.05 our burst deck read within 0.2 mV of the same deck at fixed steps of
-T/10000 at tt 27 degC (doc/runs.md). powerup's deck at T/1000 stops with "timestep too
-small" at 36.079 us, the end of part A's VHV ramp down, at all three points, and also at
-steps from T/1001 to T/2000, with Gear integration, with 100 Newton iterations a step and
-with reltol 1e-4. At its own steps and trtol 0.05 it runs through.
+of T/1000 step over it, so the stress benches at T/1000 read the stress 0.04 to 0.08 V low
+(doc/runs.md, runs L0 and R1 to R13). At trtol 0.05 our burst deck read within 0.2 mV of
+the same deck at fixed steps of T/10000 at tt 27 degC (doc/runs.md, runs R1 and R14).
+powerup's deck at T/1000 stops with "timestep too small" at 36.079 us, the end of part A's
+VHV ramp down, at all three points (run L0), and also at steps from T/1001 to T/2000, with
+Gear integration, with 100 Newton iterations a step and with reltol 1e-4 (runs L2 to L16).
+At its own steps and trtol 0.05 it runs through.
 
 Each figure of a short form must come within a tenth of the long form's distance to its
 limit at that point, and never further than 0.15 deg for a phase or 0.15 points for a duty.

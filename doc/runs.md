@@ -154,11 +154,11 @@ With KLU (S11) the figures moved by 0.004 deg at most, and ngspice alone on one 
 17.4 s where S1 took 20.4 s.
 
 We also tried reading phase from cycle 0, the cycle right after the held preset, and
-stopping each converged round at 7T/4, through `signoff sim` on a shared machine. At tt and
-27 degC that phase run took 15.2 s (run S15) against 21.9 s for S1's deck (S16). At ss
+stopping each converged round at 7T/4, through `signoff sim` on a shared machine. At tt
+and 27 degC that phase run took 15.2 s (run S15) against 21.9 s for S1's deck (S16). At ss
 -20 degC codes 1 and 3 then read 0.063 and 0.050 deg (S17) against 0.005 and 0.009 deg
-from cycle 1 (S18), with pg's drift under 0.5 mV. The first cycle after the park is not yet the
-settled one, so we kept cycle 1.
+from cycle 1 (S18), with pg's drift under 0.5 mV. The first cycle after the park is not
+yet the settled one, so we kept cycle 1.
 
 ### Long forms
 
@@ -185,6 +185,14 @@ T/1000. It failed at 39 figures. 21 were powerup's, whose long runs stopped at
 ss -20 degC, for example drive's duty at 48.04 % against 48.35 % and phase's codes 4 to 7
 by 0.18 to 0.32 deg, and missed the stress at ff 85 degC by 0.034 V.
 
+Runs L2 to L20 are powerup's long form at tt and 27 degC, ngspice alone on the run.sp of
+L0, each with one change. With steps of T/1001, T/1003, T/1017, T/1024, T/1037 or T/2000,
+fixed steps of 80 ps, a first step of 2 ns, Gear integration, itl4 of 100 or 1000 (the
+latter with Gear), reltol 1e-4, abstol 1e-11, minbreak 1e-12 or rshunt 1e12 (L2 to L16)
+it stopped with "timestep too small" at 36.079 us. With ramps of 2 us instead of 10 us
+(L17 and L18), or steps of T/500 (L19, 5.0253 V) and T/250 (L20, 5.0017 V), it ran
+through.
+
 The burst and powerup decks were held against finer references too, at 1ffd886, with
 ngspice on the run.sp that signoff writes. The references are the new burst deck at fixed
 steps of T/10000, the powerup deck of 505c931 at trtol 0.05, the new driver_burst deck at
@@ -207,6 +215,10 @@ deck at 15 MHz) and the new deck.
 | R11 | driver_powerup | tt 27 degC | 5.0552 V | 5.0777 V | 5.0746 V |
 | R12 | driver_powerup | ss -20 degC | 5.0341 V | 5.0810 V | 5.0782 V |
 | R13 | driver_powerup | ff 85 degC | 5.0480 V | 5.0686 V | 5.0649 V |
+
+Run R14 is the new burst deck at trtol 0.05 instead of 0.2 at tt 27 degC, and read
+5.0981 V against R1's 5.0979 V, so a tight tolerance reaches what fixed fine steps do.
+That is why the long forms of the stress benches take trtol 0.05.
 
 The stress rows at 505c931 therefore read up to 0.09 V low on the channel and 0.02 V low on
 the driver. Every row is still met, with about 0.15 V of margin on the channel where we
