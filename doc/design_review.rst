@@ -3,13 +3,14 @@ lissomdrive: review table
 
 Every finding of the plan's reviews has one row here, with what now covers it in this
 project or what will. DR-1 to DR-13 are the first table of the plan's design review, the
-four cases of its second review follow, DR-14 to DR-18 come from its section Review of
-the sizing tool, and DR-19 to DR-25 from its review of the channel's schematic and of the
-plan's change for an array. RV-1 and on are the findings of one reviewer who was given only
-the specification, architecture sections 1 and 4 and ld_logic's schematic after that
-change. We tried each case of the second review with a short run, and the figures
-of those runs are in the sections under the table. Names in brackets in the state column
-are rows of signoff/pending.
+four cases of its second review follow, DR-14 to DR-18 come from its section Review of the
+sizing tool, and DR-19 to DR-25 from its review of the channel's schematic and of the
+plan's change for an array. RV-1 and on are the findings of one reviewer who was given
+only the specification, architecture sections 1 and 4 and ld_logic's schematic after that
+change. EW-1 was found after the reviews, with the kit cells' extracted netlists. We tried
+each case of the second review with a short run, and the figures of those runs are in the
+sections under the table. Names in brackets in the state column are rows of
+signoff/pending.
 
 We grade a finding high when its failing case could damage a device or let a chip outside
 the specification pass sign-off, medium when it would stop sign-off from running, void a
@@ -436,6 +437,13 @@ touches neither the chip nor sign-off's verdict.
        operating rule drops EN while CLK is high where a whole last half matters.
      - array_enable prints last_half_pct at three cut points; what ld_ls5 and OUT make of a
        runt is not run (tests/misses.md)
+     - open
+   * - EW-1
+     - EN's stated window fails on the kit cells' extracted netlists
+     - At ss, -20 degC an EN rise 0.1 ns after CK135's fall is taken by that fall.
+     - medium
+     - The window is stated as known on the schematic only.
+     - none yet (tests/misses.md)
      - open
 
 The runs below are on the schematic of ld_driver at commit e636100 (sizes of

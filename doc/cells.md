@@ -97,11 +97,14 @@ a period later at the slowest. For example, with CK0 rising at 0 and EN rising a
 time in the period before CK135's fall at 7T/8, code 0 starts at 3T/2 and code 7 at
 3T/2 + 7T/8, each plus the channel's latency.
 
-EN has a setup and hold window against CK135's fall. It must not rise from 0.1 ns before
-to 0.1 ns after a fall, between the edges' half-way points. Inside the window a channel may
-take either fall, and two channels of one array may take different ones, a period apart.
-The array_enable bench puts EN on both edges of the window (doc/channel.md, the array
-enable).
+EN has a setup and hold window against CK135's fall. It must not rise from 0.1 ns before to
+0.1 ns after a fall, between the edges' half-way points. This window holds on ld_logic's
+schematic, whose kit cells carry no parasitics, with 100 ps edges on CK135. With the cells'
+extracted netlists it fails. At ss and -20 degC an EN rise 0.1 ns after a fall is still
+taken by that fall, and a slower CK135 edge moves the flip later. The window of the laid-out
+ld_logic is not known yet. Inside the window a channel may take either fall, and two
+channels of one array may take different ones, a period apart. The array_enable bench puts
+EN on both edges of the window (doc/channel.md, the array enable).
 
 EN falling clears xsample and xretime at once, so CLK goes high and the channel parks even
 with the clocks stopped (DR-8). The last driven half-cycle of a code can therefore be cut
@@ -112,7 +115,7 @@ Operating rules, which the datasheet states:
 |---|---|
 | drop EN before stopping the clocks | the park then cuts no half and starts no step on pg (doc/channel.md, the park and VDD last) |
 | bring VDD up before V5 and VHV, and down after them | the park holds OUT low whenever VHV is up |
-| keep EN at every channel of an array, its skew against CK135 and its slew included, outside the window above; launch it on a phase edge far from CK135's fall | channels whose EN lands on either side of the flip point start a period apart (RV-1 of the review table) |
+| keep EN at every channel of an array, its skew against CK135 and its slew included, outside the window above (known on the schematic only); launch it on a phase edge far from CK135's fall | channels whose EN lands on either side of the flip point start a period apart (RV-1 of the review table) |
 | hold EN low for at least one period | a shorter low pulse can restart xretime while en_h is still high, a period early (RV-2) |
 | no rising SCLK edge from 4 ns before EN's rise to 1 ns after it | the register's load enable has a setup of up to 3.21 ns and a hold of up to 0.87 ns by the Liberty tables (RV-5) |
 

@@ -231,9 +231,11 @@ array_first_half (at least 90 %).
 | start_err_ns | best of 15 points (ff, 27 degC) | 0.000 to 0.004 ns |
 | first_half_pct | all 15 points | 97.78 to 99.46 % |
 
-These come from run 28, the whole sign-off at af40c30. Every code starts in the right
-period at every point and in every episode, and code 0's period check reads 0 throughout.
-Both rows are met at every point, array_start with 56 ps to spare.
+These come from run 28, the whole sign-off at af40c30. Every code starts in the right period
+at every point and in every episode, and code 0's period check reads 0 throughout. Both rows
+are met at every point on the schematic, array_start with 56 ps to spare. With the kit
+cells' extracted netlists the first episode is taken by the fall before at ss and -20 degC,
+so array_start fails there.
 
 The first form of ld_logic took codes 4 to 7 through one inverter after the mux4, and
 there codes 4 to 7 started early, by 0.149 ns at tt and 27 degC, 0.338 ns at ss and -20 degC
@@ -251,17 +253,21 @@ The datasheet states that EN must not rise from 0.1 ns before to 0.1 ns after a 
 CK135, measured between the edges' half-way points. EN that rises at least 0.1 ns before a
 fall is sampled by that fall, and code k's first driven half starts 5T/8 + k T / 8 after it,
 plus the channel's latency. EN that rises 0.1 ns or more after a fall is sampled by the next
-one. array_enable's first two episodes put EN on these two edges.
+one. This window holds on ld_logic's schematic, whose kit cells carry no parasitics, with
+100 ps edges on CK135. With the cells' extracted netlists it fails. At ss and -20 degC an EN
+rise 0.1 ns after a fall is still taken by that fall, and a slower CK135 edge moves the flip
+later. The window of the laid-out ld_logic is not known yet. array_enable's first two
+episodes put EN on these two edges.
 
 The window comes from array_window (run E1), which sweeps EN's rise across CK135's fall for
 codes 0 and 7 at tt and 27 degC and at ss and ff at -20, 27 and 85 degC. The sample moves to
 the next fall when EN rises 12 to 37 ps after the fall (ff at 85 degC and ss at -20 degC are
 the ends). 50 ps ahead of that point the sample's clock to output is at most 6.5 % longer
-than with EN well ahead, and past it the sample stays below 2 mV. So the stated edges hold
-63 ps of margin on the hold side, and on the setup side about 80 ps from where the clock to
-output first grows by 10 %, over the schematic, for mismatch and the wiring still to come.
-Inside the window a channel may take either fall, and two channels of one array may take
-different ones.
+than with EN well ahead, and past it the sample stays below 2 mV. On the schematic the
+stated edges hold 63 ps of margin on the hold side and about 80 ps on the setup side. The
+cells' own parasitics take more than the hold side's margin at ss and -20 degC. Inside the
+window a channel may take either fall, and two channels of one array may take different
+ones.
 
 The delay gates hold the sample past code 7's chosen clock by 0.575 ns at ss and -20 degC
 (run E10), since the inverses have their own mux4. With the inverter after one mux4 they held
