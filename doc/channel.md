@@ -256,8 +256,9 @@ plus the channel's latency. EN that rises 0.1 ns or more after a fall is sampled
 one. This window holds on ld_logic's schematic, whose kit cells carry no parasitics, with
 100 ps edges on CK135. With the cells' extracted netlists it fails. At ss and -20 degC an EN
 rise 0.1 ns after a fall is still taken by that fall, and a slower CK135 edge moves the flip
-later. The window of the laid-out ld_logic is not known yet. array_enable's first two
-episodes put EN on these two edges.
+later. The window of the laid-out ld_logic is not known yet. No run of doc/runs.md holds
+these extracted cases yet. They come from decks on the cells' extracted netlists that are
+not in the repository. array_enable's first two episodes put EN on these two edges.
 
 The window comes from array_window (run E1), which sweeps EN's rise across CK135's fall for
 codes 0 and 7 at tt and 27 degC and at ss and ff at -20, 27 and 85 degC. The sample moves to

@@ -395,6 +395,8 @@ ss -20 degC, 0.089 deg of 0.15 deg.
 | # | run | commit | cores | time |
 |---|---|---|---|---|
 | 27 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, nothing else running, with the tests, the device tables, check-generated, the build, check-shooting, check-phase, the whole `signoff run`, reference and compare | 47a1d7b | 2 | 24 min 17 s |
+| 30 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, beside run 31 on the other six cores for its first 25 minutes | e7d568f | 2 | 65 min 17 s |
+| 31 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 2-7`, beside run 30 | e7d568f | 6 | 24 min 41 s |
 | I1 | `.ci/run` on a clean clone with tcllib removed (`apt-get remove tcllib`) and `make` stubbed out, an empty HOME | 47a1d7b | 8 | 3.4 s |
 
 Run 27 exited 0 with 47.1 CPU minutes, against 46 min 16 s and 88.5 CPU minutes for the
@@ -448,12 +450,13 @@ in A3, 5 runs of eight ld_logic for 300 ns took 92.7 s.
 The budget does not hold: it is 4.7 minutes over the hour on these costs, and array_enable
 alone takes 16 minutes of it. Run B3 puts it further over, since every channel bench now
 costs 1.7 to 1.9 times its B2 figure: CI's spec check alone comes to about 68 minutes on
-two cores. The chain's steps of 75 ps already halved its share. The mends we see
-are array_enable with two episodes, at EN's two window edges, in place of three (about
-a third of its cost), and the phase bench's extra period, which a code-dependent EN time
-could halve. The earlier estimate of 194 CPU minutes summed run times taken while eight
-runs shared the machine (run 21), about twice what `/usr/bin/time` gave for CI at
-505c931, and this budget replaces it.
+two cores. Run 30 measured the whole `.ci/run` on two cores at 65 min 17 s, exit 0, which
+is past the hour. It took 125 CPU minutes of user time, and its spec check took 3582 s. The
+chain's steps of 75 ps already halved its share. The mends we see are array_enable with two
+episodes, at EN's two window edges, in place of three (about a third of its cost), and the
+phase bench's extra period, which a code-dependent EN time could halve. The earlier
+estimate of 194 CPU minutes summed run times taken while eight runs shared the machine (run
+21), about twice what `/usr/bin/time` gave for CI at 505c931, and this budget replaces it.
 
 ### Chain
 

@@ -33,7 +33,7 @@ Weaknesses found by reasoning, with no failing case written yet:
 | the phase bench's DFT is compared with crossing times only at tt, 27 degC, for code 5 (`make check-phase`) | a corner where the two computations part would pass; latency already differs by about 1 deg at tt, from the shape of OUT's edges | run phase_cross at the corner of the phase row's worst figure too |
 | powerup brings VDD up last in one order only, VHV before V5, and without mismatch | with VDD down, ld_ls5's latch takes a state from the ramps that depends on the point and the order. Where it holds clk5 low, pg steps up when VDD comes up, and the PMOS's gate to drain reaches 13.84 V against drive's 12.05 V (ff, -20 degC, the run times' run Q4). With V5 before VHV it reads up to 0.3 V higher at 7 of the 15 points (14.08 V, run Q5), and a mismatch sample could settle either way | a park that needs no VDD, which removes the step in any order, or a supply order in the datasheet; until then both orders in powerup |
 | the register's hold margin rests on the delay gates of ld_logic, seen on the schematic only | the laid-out SCLK wiring may skew the three flops' clocks by more than the gates' 0.4 ns | check the extracted register's hold at ff, -20 degC, the weakest corner for hold (doc/runs.md, run K7), once ld_logic is drawn; the chain bench reads the SDO stage's hold at every point |
-| EN's setup and hold window against CK135's fall comes from array_window on ld_logic's schematic, codes 0 and 7, with no mismatch samples (run times, section Array enable, run E1) | the kit cells' own parasitics already move the point where the sample moves to the next fall past the stated 0.1 ns at ss and -20 degC, a failing case, and mismatch, CK135's slew and the wiring can move it further (63 ps of margin on the hold side, about 80 ps on the setup side), and channels of one array would then start a period apart | array_window on mismatch samples at tt and on the extracted ld_logic at ss and ff |
+| EN's setup and hold window against CK135's fall comes from array_window on ld_logic's schematic, codes 0 and 7, with no mismatch samples (run times, section Array enable, run E1) | the kit cells' own parasitics already move the point where the sample moves to the next fall past the stated 0.1 ns at ss and -20 degC, a failing case, and mismatch, CK135's slew and the wiring can move it further (on the schematic 63 ps of margin on the hold side, about 80 ps on the setup side), and channels of one array would then start a period apart | array_window on mismatch samples at tt and on the extracted ld_logic at ss and ff |
 | `.ci/run` installs tcllib with `apt-get install`, which does nothing when the package is installed but damaged (a file of it removed) | CI then stops with the probe's message instead of mending the install | `apt-get install --reinstall` when the package is installed and its probe fails |
 | the stress benches find clk5's 0.1 ns spike at the start of its fall through trtol 0.2 alone, held against fixed fine steps only at tt 27 degC, ss -20 degC and ff 85 degC and burst at 15 MHz (doc/runs.md, R1 to R13) | a corner or a resize where the spike is narrower could be stepped over again, and the stress row would read low, as it did at 505c931 by 0.09 V. The stand-ins cannot show it, since their clk5 comes from B sources, which hold no charge | a fixed fine-step run at each stress row's worst point |
 | burst's gate-to-drain and C1 peaks are printed as notes in the long-form comparison, not held | its 8 cycles end before pg settles, so they read 0.07 to 0.20 V below the long form. drive's settled cycles give the higher peaks today, and a design where the first cycles after the restart peak higher would be missed | a burst long enough for pg to settle, or a row on drive's peaks |
